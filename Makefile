@@ -1,0 +1,41 @@
+# TOUSCA build: the search logic for d_cosim and the kit cells the benches include
+
+PDK_ROOT ?= /opt/pdk
+STDCELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+STDCELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2
+
+COSIM := build/logic/tousca_sar_cosim.so
+SAR_SOURCES := logic/tousca_sar.sv logic/tousca_sar_cosim.sv
+
+.PHONY: all clean
+all: $(COSIM) build/stdcells.spice build/tousca_core.spice
+
+# xschem needs a config folder even in batch mode, and CI may run with an
+# empty HOME, so it gets one under build/.
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+SYMBOLS := $(wildcard circuits/*.sym)
+
+build/tousca_core.spice: circuits/tousca_core.sch $(SYMBOLS) circuits/xschemrc
+	mkdir -p build $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) PDK_ROOT=$(PDK_ROOT) xschem --rcfile circuits/xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x \
+	  -o build -N tousca_core.spice circuits/tousca_core.sch > build/xschem.log 2>&1
+	grep -q '^\.subckt tousca_core ' $@
+
+# vlnggen names its library after the first source's base name, which is
+# empty for .sv files, so it lands as the hidden file .so and is renamed.
+$(COSIM): $(SAR_SOURCES)
+	mkdir -p build/logic
+	rm -rf build/logic/_obj_dir build/logic/.so
+	cd build/logic && ngspice vlnggen -- --top-module tousca_sar_cosim \
+	  $(addprefix ../../,$(SAR_SOURCES)) > vlnggen.log 2>&1
+	test -f build/logic/.so
+	mv build/logic/.so $@
+
+build/stdcells.spice: $(STDCELL_SPICE) scripts/extract_cells.tcl
+	mkdir -p build
+	tclsh scripts/extract_cells.tcl $(STDCELL_SPICE) $(STDCELLS) > $@.tmp
+	mv $@.tmp $@
+
+clean:
+	rm -rf build/logic build/stdcells.spice build/tousca_core.spice

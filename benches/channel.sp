@@ -1,0 +1,110 @@
+TOUSCA channel: power-up calibration at open WE, then 100 nA, 1 uA and 4 uA
+
+.include build/stdcells.spice
+.include build/tousca_core.spice
+.include circuits/tousca_top.spice
+
+* supply, references, clock and enable
+vdd vdd 0 {vdd}
+vref_we_src vref_we_s 0 1.3
+rref_we vref_we_s vref_we 10k
+vref_re_src vref_re_s 0 0.65
+rref_re vref_re_s vref_re 10k
+vclk clk_s 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
+rclk clk_s clk 1k
+ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
+ren en_s en 1k
+
+* channel with its user loads
+xdut vdd 0 en clk vref_we vref_re we re ce out buf cmp cmp_en fast t5 t4 t3 t2 t1 t0 tousca_top
+cload_out out 0 30p
+cload_buf buf 0 30p
+
+* search logic in d_cosim, bridged through the kit's buffers
+.model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
+.model sar d_cosim simulation="$ROOT/build/logic/tousca_sar_cosim.so"
+abridge_in [cmp en clk] [d_cmp d_en d_clk] to_digital
+asar [d_cmp d_en d_clk] [d_fast d_cmp_en d_done d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] sar
+abridge_out [d_fast d_cmp_en d_done d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
++ [a_fast a_cmp_en done a_t5 a_t4 a_t3 a_t2 a_t1 a_t0] to_analog
+xbuf_fast a_fast 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
+xbuf_cmp_en a_cmp_en 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
+xbuf_t5 a_t5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
+xbuf_t4 a_t4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
+xbuf_t3 a_t3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
+xbuf_t2 a_t2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
+xbuf_t1 a_t1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
+xbuf_t0 a_t0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+
+* cell: open WE while calibrating, then 6.5 MOhm, 650 kOhm and 162 kOhm
+vwe_meter we we_cell 0
+rs_we we_cell we_dl 1k
+cdl_we we_dl sol 10n
+rct_open we_dl sol 1e12
+s100n we_dl r100n step1 0 cellswitch
+r100n r100n sol 6.5meg
+s1u we_dl r1u step2 0 cellswitch
+r1u r1u sol 650k
+s4u we_dl r4u step3 0 cellswitch
+r4u r4u sol 162k
+rs_re re re_dl 1k
+cdl_re re_dl sol 10n
+rct_re re_dl sol 100meg
+rs_ce ce ce_dl 1k
+cdl_ce ce_dl sol 10n
+rct_ce ce_dl sol 10k
+.model cellswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+vstep1 step1 0 pwl(0 0 1120u 0 1120.1u 1 1270u 1 1270.1u 0)
+vstep2 step2 0 pwl(0 0 1270u 0 1270.1u 1 1420u 1 1420.1u 0)
+vstep3 step3 0 pwl(0 0 1420u 0 1420.1u 1)
+
+.control
+save v(out) v(buf) v(we) v(re) v(ce) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(fast) v(cmp_en)
++ i(vwe_meter) @r.xdut.xcore.xrout1.rbody[i] i(vdd)
+tran 50n 1570u
+let ir = @r.xdut.xcore.xrout1.rbody[i]
+let icell = i(vwe_meter)
+let readout = v(buf) - v(out)
+
+* zero reading, pre-trim reading at the first trial, and calibration time
+meas tran t_trial when v(t4)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
+meas tran ir_pre find ir when v(t4)=0.9 rise=1
+meas tran icell_pre find icell when v(t4)=0.9 rise=1
+meas tran ir0 avg ir from=1100u to=1120u
+meas tran icell0 avg icell from=1100u to=1120u
+meas tran readout0 avg readout from=1100u to=1120u
+let band = abs(readout - readout0)
+meas tran t_settle when band=1m fall=last from=20u to=1120u
+
+* tracking points
+meas tran ir1 avg ir from=1250u to=1270u
+meas tran icell1 avg icell from=1250u to=1270u
+meas tran ir2 avg ir from=1400u to=1420u
+meas tran icell2 avg icell from=1400u to=1420u
+meas tran ir3 avg ir from=1550u to=1570u
+meas tran icell3 avg icell from=1550u to=1570u
+
+let offset = 1e9*(ir0 - icell0)
+let pretrim = 1e9*(ir_pre - icell_pre)
+let residual = 1e9*(icell_pre - icell0)
+let err1 = 100*((ir1 - ir0)/(icell1 - icell0) - 1)
+let err2 = 100*((ir2 - ir0)/(icell2 - icell0) - 1)
+let err3 = 100*((ir3 - ir0)/(icell3 - icell0) - 1)
+let t_end = t_done
+if t_settle gt t_done
+  let t_end = t_settle
+end
+let t_cal = 1e3*(t_end - 20u)
+let code = 32*(v(t5)[length(time)-1] gt 0.9) + 16*(v(t4)[length(time)-1] gt 0.9) + 8*(v(t3)[length(time)-1] gt 0.9) + 4*(v(t2)[length(time)-1] gt 0.9) + 2*(v(t1)[length(time)-1] gt 0.9) + (v(t0)[length(time)-1] gt 0.9)
+echo "trim_code = $&code"
+echo "we_residual_na = $&residual"
+echo "pretrim_offset_na = $&pretrim"
+echo "offset_na = $&offset"
+echo "gain_error_pct = $&err1"
+echo "gain_error_pct = $&err2"
+echo "gain_error_pct = $&err3"
+echo "calibrated_ms = $&t_cal"
+.endc
+.end

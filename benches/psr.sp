@@ -1,0 +1,45 @@
+TOUSCA supply rejection: a 20 mV supply tone at 1 uA, small signal
+
+.include build/stdcells.spice
+.include build/tousca_core.spice
+.include circuits/tousca_top.spice
+.include benches/cell.inc
+
+* the supply carries the tone; EN follows the supply as a tied-high pin would
+vdd vdd 0 dc {vdd} ac 20m
+ven en vdd 0
+vclk clk 0 0
+vref_we_src vref_we_s 0 1.3
+rref_we vref_we_s vref_we 10k
+vref_re_src vref_re_s 0 0.65
+rref_re vref_re_s vref_re 10k
+
+* logic after calibration: levels follow the supply like a CMOS output
+vcmp_en cmp_en 0 0
+vfast fast 0 0
+vt5 t5 vdd 0
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+
+xdut vdd 0 en clk vref_we vref_re we re ce out buf cmp cmp_en fast t5 t4 t3 t2 t1 t0 tousca_top
+xcell we re ce tousca_cell rct_we={rct_we}
+cload_out out 0 30p
+cload_buf buf 0 30p
+
+.control
+op
+let rout = (v(buf) - v(out))/@r.xdut.xcore.xrout1.rbody[i]
+set rout = "$&rout"
+echo "rout_ohm = $rout"
+ac dec 1 1k 100k
+let tone_current = 1e9*abs(v(buf) - v(out))/$rout
+let tone_potential = 1e3*abs(v(we) - v(re))
+let i1k = tone_current[0]
+let v100k = tone_potential[2]
+echo "tone_1k_na = $&i1k"
+echo "tone_100k_mv = $&v100k"
+.endc
+.end

@@ -1,0 +1,4 @@
+# sky130 kit setup plus the TOUSCA block symbols
+
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

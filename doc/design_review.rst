@@ -1,0 +1,116 @@
+Design review
+=============
+
+The channel plan was reviewed before design by working concrete cases through
+it: headroom, range, stability and start-up at the worst corner, the search
+sequence, and the run time of the longest bench. Each fault below was found
+that way and fixed in the plan before the circuits were drawn. The last column
+names the row or run that now covers it. Rows are those of the sign-off
+configuration (``signoff/tousca.toml`` and the limits it includes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The comparator nulled OUT against VREF_WE, so the buffer offset (6 mV
+       at 3 sigma) stayed in the trimmed offset: 43 to 48 nA at ff_hot.
+     - risks offset
+     - The comparator compares OUT with BUF. The search nulls the resistor
+       current and the buffer offset drops out. Kickback lands on BUF.
+     - offset_trimmed, offset_trimmed_mismatch
+   * - 2
+     - With EN low nothing held WE. Leakage charged the open WE double layer
+       towards VDD and it drained at I_K/10 nF after enable (20 ms for 0.5 V).
+     - blocks calibration
+     - An NMOS switch shorts WE to CE while EN is low. The channel bench
+       starts from its EN-low operating point.
+     - channel bench, calibration_time
+   * - 3
+     - A cascode referred to VDD left the copy's drain fixed while the pass
+       device's followed VDD: 2.5 to 7.5 nA from a 20 mV tone and 1 to 3%
+       of copy gain over supply.
+     - risks supply rejection, copy gain
+     - Regulated cascode: a one-stage amplifier holds the copy's drain at WE
+       through the gate of an lvt MP_CAS.
+     - supply_tone_1k, copy_gain, cascode_loop_stability
+   * - 4
+     - About 8 pF of gate load on a 12 uA folded cascode put the open-WE
+       crossover near the 16 kHz cell zero with 44 to 48 degrees.
+     - risks WE loop
+     - The WE amplifier gets 24 uA and is designed for the 8 pF load.
+     - we_loop_stability at open WE
+   * - 5
+     - The beta multiplier gives 0.56 to 0.7 of its typical current at
+       ss_cold. I_K, the WE amplifier bandwidth and the trim range all fall.
+     - risks WE loop, offset at ss_cold
+     - Minimums are set at ss_cold (I_K of 250 nA or more). Pedestal and
+       trim range follow the same bias.
+     - we_loop_stability, offset_pretrim and offset_trimmed at ss_cold
+   * - 6
+     - Charging the WE double layer leaves charge on the CE double layer,
+       which relaxes through 10 kOhm and drives current through WE at the
+       first strobe (4 to 26 nA after 40 clocks).
+     - risks offset
+     - The settle wait is 64 clocks with 16 quiet ones at the end. The channel
+       bench prints the WE current still moving at the first trial.
+     - offset_trimmed, calibration_time, channel.we_residual_na
+   * - 7
+     - Nothing limited MP_PASS at power-up. Hundreds of microamps pulled CE
+       to ground, and WE overshoot drained at 40 to 70 us per mV.
+     - risks offset, calibration time
+     - The WE amplifier clamps GATE so MP_PASS stays under 40 uA while FAST
+       is high, and I_K rises to about 2 uA during FAST.
+     - channel bench at every corner
+   * - 8
+     - The potential-error budget spent 10.6 of 12 mV, so a 30-sample sigma
+       estimate would fail on some seed sets.
+     - risks potential error
+     - Each amplifier gets 4 mV at 3 sigma (5.7 mV together).
+     - potential_error_mismatch
+   * - 9
+     - pfet_01v8 has a threshold near 1 V at ss_cold, so an NMOS pair at
+       1.3 V under a pfet_01v8 diode load has no headroom.
+     - blocks buffer and comparator at ss_cold
+     - Headroom is taken with |VGS| up to 1.2 V (0.75 V for lvt). The buffer
+       uses lvt loads, the preamplifier resistor loads, MP_CAS is lvt.
+     - every row at ss_cold
+   * - 10
+     - OUT falls to 0.33 V at 4 uA with the high resistor at 85 C.
+     - minor
+     - The NMOS mirror stays saturated down to 0.3 V at 4.5 uA.
+     - copy_gain
+   * - 11
+     - A search that keeps a bit while OUT is below BUF stops up to one LSB
+       low, not half an LSB.
+     - minor
+     - One LSB (4 nA at ff_hot) is carried in the trimmed-offset budget.
+     - offset_trimmed
+   * - 12
+     - Copy gain and supply rejection are required with the mirror core
+       extracted, but the schematic rows alone could pass. 640 Ohm of extra
+       source resistance on MP_COPY costs 2.8% of gain.
+     - risks copy gain
+     - The copy and psr benches must be rerun on the whole channel with the
+       extracted core at every corner, under the same limits. The core is not
+       drawn yet.
+     - listed in signoff/pending until the core is drawn
+   * - 13
+     - With EN tied high while the supply ramps, the search logic never sees
+       a reset and may wake with DONE high and any code.
+     - risks offset
+     - EN must be held low until VDD reaches 1.7 V (README, Ports). A channel
+       run ramps VDD with EN low and then enables.
+     - ramp_offset_trimmed, ramp_calibration_time
+   * - 14
+     - OUT had no load limit. With 30 pF at ff_hot, 39% of a trial step
+       remains at the strobe and the search can end 24 nA high.
+     - risks offset
+     - OUT and BUF may carry up to 30 pF each. Each decision gets three
+       clocks, and the channel and loops benches carry 30 pF on both.
+     - offset_trimmed, buffer_stability

@@ -1,0 +1,115 @@
+# TOUSCA
+
+TOUSCA is a current-mirror potentiostat and readout channel in SKY130 at 1.8 V
+for a gas and water-quality sensor chip. It holds a three-electrode cell at
+650 mV, with the working electrode (WE) at 1.3 V and the reference electrode
+(RE) at 0.65 V, and returns a copy of the WE current as a voltage across a
+200 kOhm resistor: BUF - OUT grows by 200 mV per microamp. At power-up a
+successive-approximation search trims a current DAC so that the readout is zero
+with the cell idle. The channel shares a microcontroller's supply, so every loop
+is built for supply rejection.
+
+WE is fed from VDD by the PMOS pass device MP_PASS. Its matched copy MP_COPY
+shares the gate, and a regulated cascode (MP_CAS, an lvt PMOS driven by a small
+folded amplifier) holds the copy's drain at the WE voltage, so both devices see
+the same drain-source voltage at every current and supply. A low-voltage
+cascoded NMOS mirror sinks the copy through the readout resistor from the 1.3 V
+buffer. A keep-alive sink (I_K, 0.4 uA, 2 uA while FAST is high) keeps MP_PASS
+conducting at zero cell current, and the trim DAC cancels that pedestal at OUT.
+
+```
+ VREF_RE --[ctrl_amp]--> CE ~~ cell ~~ RE (sensed)          WE-CE short while EN is low
+ VREF_WE --[we_amp]--> GATE --+--> MP_PASS  VDD -> WE ~~ cell    (I_K sink at WE)
+                              +--> MP_COPY  VDD -> MP_CAS -> NMOS LV-cascode mirror --> OUT
+                        [cascode amp: copy drain = WE] --> gate of MP_CAS
+ VREF_WE --[buffer]--> BUF --[200k res_high_po]--> OUT <--[trim DAC + pedestal cancel]
+ OUT, BUF --[comparator]--> CMP --> [tousca_sar] --> TRIM[5:0], FAST, CMP_EN, DONE
+```
+
+## Results
+
+All figures come from the schematic (no block is drawn yet), simulated with
+ngspice on the kit's models by `signoff run signoff/tousca.toml` in CI, at the
+corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, high resistors and
+capacitors) and ff_hot (ff, 85 C, 1.9 V, low). Each figure is the worst over the
+corners and cell currents that its row covers. Mismatch rows use signoff's fixed
+seeds.
+
+RESULTS_TABLE
+
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which
+CI prints on every run.
+
+## Setup and test
+
+The machine needs ngspice 45 (with `vlnggen`), Verilator, xschem, tclsh with
+tcllib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. `signoff` is a tool the project needs and does not contain. Its last
+line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
+
+```
+make
+bash .ci/run
+```
+
+`make` builds the search logic for d_cosim, netlists the xschem drawing of the
+channel and copies the two standard cells the benches use out of the PDK. The
+second command is the whole CI run: tools, build, the tcltest suite and
+`signoff run` on each configuration in `signoff/`, then the pending list. It
+ends with a line `N passed, N failed`.
+
+To run one bench at one corner while working:
+
+```
+signoff sim signoff/tousca.toml channel --corner tt
+```
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | shared with the microcontroller |
+| EN | in | CMOS | must be held low until VDD has reached 1.7 V, then raised; low powers everything down and shorts WE to CE; the rising edge starts calibration |
+| CLK | in | CMOS, 100 kHz | comparator strobe and search clock |
+| VREF_WE | in | 1.3 V | gates only |
+| VREF_RE | in | 0.65 V | gates only |
+| WE, RE, CE | analog | 0 to VDD | cell electrodes |
+| OUT | analog out | 0.33 to 1.3 V | readout node, 30 pF load at most |
+| BUF | analog out | 1.3 V | far end of the resistor, 30 pF load at most |
+| TRIM[5:0], DONE | out | CMOS | trim code and calibration done, from the logic |
+
+The search logic needs EN low at a valid supply to reset, because it has no
+power-on reset of its own. A channel run ramps VDD with EN low and then enables
+(rows ramp_offset_trimmed and ramp_calibration_time).
+
+## Calibration
+
+EN rising releases the logic through a two-flop synchroniser on the falling
+clock edge. FAST is high for 48 clocks while the double layers charge, the loops
+settle for 16 quiet clocks at code 32, and then bits 5 down to 0 are tried with
+three clocks per decision, so that a 30 pF load on OUT has settled before each
+strobe. The comparator strobes on the rising edge, and the logic keeps a bit
+while OUT is below BUF. DONE rises 81 clocks after enable (0.81 ms at 100 kHz)
+and CMP_EN falls.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit per block, the xschem drawing `tousca_core.sch` with a symbol per block, and `tousca_top.spice` |
+| logic/ | `tousca_sar.sv` and its d_cosim wrapper |
+| benches/ | one ngspice deck per bench, and the cell model |
+| signoff/ | `tousca.toml`, the copied limits and `pending` |
+| scripts/, tests/ | the standard-cell extraction script and its tcltest file, test inputs and the planted fault |
+| doc/ | `design_review.rst` and short notes on design failures met on the way |
+
+`tousca_core.sch` holds the seven blocks, the readout resistor, the cell-short
+switch and the estimated wire loads, with each feedback loop brought out as a
+pair of ports (CE_AMP and CE, GATE_AMP and GATE, CASG_OUT and CASG, BUF and
+BUF_FB). `tousca_top.spice` joins the pairs. The loops bench instantiates the
+core and breaks one pair at a time with a zero-valued probe.
+
+`ngspice vlnggen` writes the library as the hidden file `build/logic/.so` when
+its sources are SystemVerilog, so the Makefile renames it to
+`tousca_sar_cosim.so`.
