@@ -7,7 +7,7 @@ STDCELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2
 COSIM := build/logic/tousca_sar_cosim.so
 SAR_SOURCES := logic/tousca_sar.sv logic/tousca_sar_cosim.sv
 
-.PHONY: all clean
+.PHONY: all clean crossings
 all: $(COSIM) build/stdcells.spice build/tousca_core.spice
 
 # xschem needs a config folder even in batch mode, and CI may run with an
@@ -36,6 +36,19 @@ build/stdcells.spice: $(STDCELL_SPICE) scripts/extract_cells.tcl
 	mkdir -p build
 	tclsh scripts/extract_cells.tcl $(STDCELL_SPICE) $(STDCELLS) > $@.tmp
 	mv $@.tmp $@
+
+# Crossing corners outside CI: every transistor bench at the corners of
+# benches/crossings.toml, one log per bench in build/crossings/.
+CROSSING_CORNERS := ff_hot_low,ff_passives_high,ss_passives_low
+CROSSING_BENCHES := potential copy loops startup psr channel channel_ramp
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || exit 1; \
+	done
+	grep -h '^row' build/crossings/*.log
 
 clean:
 	rm -rf build/logic build/stdcells.spice build/tousca_core.spice

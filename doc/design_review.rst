@@ -104,7 +104,7 @@ configuration (``signoff/tousca.toml`` and the limits it includes).
      - With EN tied high while the supply ramps, the search logic never sees
        a reset and may wake with DONE high and any code.
      - risks offset
-     - EN must be held low until VDD reaches 1.7 V (README, Ports). A channel
+     - EN must be held low until VDD reaches 1.7 V (stated under Ports). A channel
        run ramps VDD with EN low and then enables.
      - ramp_offset_trimmed, ramp_calibration_time
    * - 14

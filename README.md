@@ -35,7 +35,39 @@ capacitors) and ff_hot (ff, 85 C, 1.9 V, low). Each figure is the worst over the
 corners and cell currents that its row covers. Mismatch rows use signoff's fixed
 seeds.
 
-RESULTS_TABLE
+| Row | What | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| potential_error | Cell potential error, 4 uA to open | within ±12 mV | 0.064 mV | ff_hot, open | met |
+| potential_error_mismatch | Cell potential error, 3 sigma of 30 samples, 1 uA | within ±12 mV | -3.64 mV | ss_cold | met |
+| copy_gain | Copy gain error, 100 nA to 4 uA | within ±3% | -0.32% | ff_hot | met |
+| copy_gain_mismatch | Copy gain error at 100 nA, 3 sigma of 20 samples (stretch) | within ±3% | -2.55% | tt | met |
+| function_typical | Channel gain error after calibration, 100 nA, 1 uA, 4 uA | within ±3% | -0.27% | tt | met |
+| function_corners | The same at every corner | within ±3% | -0.31% | ff_hot | met |
+| offset_trimmed | Offset after calibration | within ±40 nA | 2.27 nA | ff_hot | met |
+| offset_trimmed_mismatch | Offset after calibration, 10 samples a corner | within ±40 nA | 11.1 nA | tt, sample 6 | met |
+| offset_pretrim | Offset before calibration (printed) | none | -8.9 nA | ss_cold | printed |
+| offset_pretrim_mismatch | Offset before calibration, 10 samples a corner (printed) | none | -17.6 nA | tt | printed |
+| calibration_time | Calibrated and within 1 mV of final, from enable | 1 ms at most | 0.81 ms | every corner | met |
+| supply_tone_1k | Input-referred current from 20 mV at 1 kHz on VDD, 1 uA | 5 nA at most | 0.21 nA | ss_cold | met |
+| supply_tone_100k | Cell potential from 20 mV at 100 kHz on VDD (stretch) | 1 mV at most | 0.057 mV | ff_hot | met |
+| supply_current | Supply current at 4 uA | 100 uA at most | 89.7 uA | tt | met |
+| noise | Input-referred noise, 1 Hz to 1 kHz, .noise estimate (stretch) | 250 pA at most | 362 pA | ff_hot | missed, pending |
+| control_loop_stability | CE loop phase margin | 45 deg at least | 66.0 deg | ff_hot, open | met |
+| we_loop_stability | WE loop phase margin | 45 deg at least | 58.4 deg | ss_cold, open | met |
+| cascode_loop_stability | Regulated cascode phase margin | 45 deg at least | 82.3 deg | ff_hot, open | met |
+| buffer_stability | Buffer phase margin | 45 deg at least | 57.7 deg | ff_hot, open | met |
+| bias_startup | Bias within 1% after a 1 us or 1 ms supply ramp | 100 us at most | 1.15 us | ss_cold, 1 us ramp | met |
+| ramp_offset_trimmed | Offset after a supply ramp with EN held low (project row) | within ±40 nA | 2.27 nA | ff_hot | met |
+| ramp_calibration_time | Calibration time after that ramp (project row) | 1 ms at most | 0.81 ms | every corner | met |
+
+The model, the logic bench, the reset test and the flow rows have no bench yet
+and stand on the pending list. The channel bench also prints the trim code it
+settled on and the WE current's distance from its final value at the first trial:
+0.2 nA at ff_hot, 0.7 nA at tt and 4.8 nA at ss_cold. The offset budget carries 1 nA for
+it, and the trimmed offset still has room for the rest.
+
+The same benches were also run outside CI at the crossing corners (`make
+crossings`), and their results are recorded under Crossing corners in doc/.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which
 CI prints on every run.
@@ -92,6 +124,15 @@ three clocks per decision, so that a 30 pF load on OUT has settled before each
 strobe. The comparator strobes on the rising edge, and the logic keeps a bit
 while OUT is below BUF. DONE rises 81 clocks after enable (0.81 ms at 100 kHz)
 and CMP_EN falls.
+
+## Layout
+
+No block is drawn yet. The mirror core (MP_PASS, MP_COPY, MP_CAS and the NMOS
+mirror) is the first to be drawn, common-centroid in Magic. Copy gain and supply
+rejection are required with that core extracted, so once it is drawn the copy
+and psr benches run on the whole channel with the extracted core in place, at
+every corner, under the same limits. Until then both rows stand on the schematic
+and the extracted core is on the pending list.
 
 ## Files
 
