@@ -62,6 +62,9 @@ vstep3 step3 0 pwl(0 0 1420u 0 1420.1u 1)
 .control
 save v(out) v(buf) v(we) v(re) v(ce) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(fast) v(cmp_en)
 + i(vwe_meter) @r.xdut.xcore.xrout1.rbody[i] i(vdd)
++ @m.xdut.xcore.xmirror.xmp_pass.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcore.xmirror.xmn_ik.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xmirror.xmn_boost.msky130_fd_pr__nfet_01v8[id]
 tran 50n 1570u
 let ir = @r.xdut.xcore.xrout1.rbody[i]
 let icell = i(vwe_meter)
@@ -70,6 +73,14 @@ let readout = v(buf) - v(out)
 * zero reading, pre-trim reading at the first trial, and calibration time
 meas tran t_trial when v(t4)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
+
+* pass device and keep-alive sink while FAST is high, and I_K at rest
+let pass_current = abs(@m.xdut.xcore.xmirror.xmp_pass.msky130_fd_pr__pfet_01v8[id])
+let keep_alive = @m.xdut.xcore.xmirror.xmn_ik.msky130_fd_pr__nfet_01v8[id]
+let keep_alive_fast = keep_alive + @m.xdut.xcore.xmirror.xmn_boost.msky130_fd_pr__nfet_01v8[id]
+let pass_fast_peak = vecmax(pass_current*(v(fast) gt 0.9))
+meas tran ik_fast avg keep_alive_fast from=300u to=400u
+meas tran ik_rest avg keep_alive from=1100u to=1120u
 meas tran ir_pre find ir when v(t4)=0.9 rise=1
 meas tran icell_pre find icell when v(t4)=0.9 rise=1
 meas tran ir0 avg ir from=1100u to=1120u
@@ -106,5 +117,11 @@ echo "gain_error_pct = $&err1"
 echo "gain_error_pct = $&err2"
 echo "gain_error_pct = $&err3"
 echo "calibrated_ms = $&t_cal"
+let pass_fast_peak_ua = 1e6*pass_fast_peak
+let ik_fast_ua = 1e6*ik_fast
+let ik_rest_na = 1e9*ik_rest
+echo "pass_fast_peak_ua = $&pass_fast_peak_ua"
+echo "ik_fast_ua = $&ik_fast_ua"
+echo "ik_rest_na = $&ik_rest_na"
 .endc
 .end

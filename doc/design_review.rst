@@ -51,7 +51,7 @@ configuration (``signoff/tousca.toml`` and the limits it includes).
      - risks WE loop, offset at ss_cold
      - Minimums are set at ss_cold (I_K of 250 nA or more). Pedestal and
        trim range follow the same bias.
-     - we_loop_stability, offset_pretrim and offset_trimmed at ss_cold
+     - we_loop_stability, keep_alive_current, offset_pretrim and offset_trimmed at ss_cold
    * - 6
      - Charging the WE double layer leaves charge on the CE double layer,
        which relaxes through 10 kOhm and drives current through WE at the
@@ -66,7 +66,7 @@ configuration (``signoff/tousca.toml`` and the limits it includes).
      - risks offset, calibration time
      - The WE amplifier clamps GATE so MP_PASS stays under 40 uA while FAST
        is high, and I_K rises to about 2 uA during FAST.
-     - channel bench at every corner
+     - fast_pass_current, keep_alive_current (channel bench, every corner)
    * - 8
      - The potential-error budget spent 10.6 of 12 mV, so a 30-sample sigma
        estimate would fail on some seed sets.

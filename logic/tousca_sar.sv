@@ -1,9 +1,9 @@
 // Power-up offset search for the TOUSCA channel. EN low resets everything
-// at once; its release is synchronised to the falling clock edge, after which
-// FAST is held for the charging phase, the loops settle quietly at code 32,
-// and the six trim bits are decided from the most significant down. The
-// comparator strobes on the rising edge, so every register here moves on the
-// falling edge, where the latched decision is stable.
+// at once; its release is synchronised to the falling clock edge. FAST follows
+// EN up at once and is held for the charging phase, the loops settle quietly
+// at code 32, and the six trim bits are decided from the most significant
+// down. The comparator strobes on the rising edge, so every register here
+// moves on the falling edge, where the latched decision is stable.
 `timescale 1ns / 1ps
 
 module tousca_sar #(
@@ -103,7 +103,9 @@ module tousca_sar #(
     return result;
   endfunction
 
-  assign fast   = run && (phase == CHARGE);
+  // FAST rises with EN itself, not with the synchronised release, so the WE
+  // amplifier's clamp holds MP_PASS from the first microsecond.
+  assign fast   = en && (phase == CHARGE);
   assign cmp_en = run && (phase == SETTLE || phase == SEARCH);
   assign done   = run && (phase == FINISHED);
   assign trim   = code;

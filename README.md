@@ -45,7 +45,7 @@ seeds.
 | function_corners | The same at every corner | within ±3% | -0.31% | ff_hot | met |
 | offset_trimmed | Offset after calibration | within ±40 nA | 2.27 nA | ff_hot | met |
 | offset_trimmed_mismatch | Offset after calibration, 10 samples a corner | within ±40 nA | 11.1 nA | tt, sample 6 | met |
-| offset_pretrim | Offset before calibration (printed) | none | -8.9 nA | ss_cold | printed |
+| offset_pretrim | Offset before calibration (printed) | none | -8.8 nA | ss_cold | printed |
 | offset_pretrim_mismatch | Offset before calibration, 10 samples a corner (printed) | none | -17.6 nA | tt | printed |
 | calibration_time | Calibrated and within 1 mV of final, from enable | 1 ms at most | 0.81 ms | every corner | met |
 | supply_tone_1k | Input-referred current from 20 mV at 1 kHz on VDD, 1 uA | 5 nA at most | 0.21 nA | ss_cold | met |
@@ -59,11 +59,13 @@ seeds.
 | bias_startup | Bias within 1% after a 1 us or 1 ms supply ramp | 100 us at most | 1.15 us | ss_cold, 1 us ramp | met |
 | ramp_offset_trimmed | Offset after a supply ramp with EN held low (project row) | within ±40 nA | 2.27 nA | ff_hot | met |
 | ramp_calibration_time | Calibration time after that ramp (project row) | 1 ms at most | 0.81 ms | every corner | met |
+| fast_pass_current | Peak MP_PASS current while FAST is high (project row) | 40 uA at most | 26.6 uA | ff_hot | met |
+| keep_alive_current | I_K at rest (project row) | 250 nA at least | 264 nA | ss_cold | met |
 
 The model, the logic bench, the reset test and the flow rows have no bench yet
 and stand on the pending list. The channel bench also prints the trim code it
 settled on and the WE current's distance from its final value at the first trial:
-0.2 nA at ff_hot, 0.7 nA at tt and 4.8 nA at ss_cold. The offset budget carries 1 nA for
+0.3 nA at ff_hot, 0.9 nA at tt and 5.2 nA at ss_cold. The offset budget carries 1 nA for
 it, and the trimmed offset still has room for the rest.
 
 The same benches were also run outside CI at the crossing corners (`make
@@ -118,12 +120,13 @@ power-on reset of its own. A channel run ramps VDD with EN low and then enables
 ## Calibration
 
 EN rising releases the logic through a two-flop synchroniser on the falling
-clock edge. FAST is high for 48 clocks while the double layers charge, the loops
-settle for 16 quiet clocks at code 32, and then bits 5 down to 0 are tried with
-three clocks per decision, so that a 30 pF load on OUT has settled before each
-strobe. The comparator strobes on the rising edge, and the logic keeps a bit
-while OUT is below BUF. DONE rises 81 clocks after enable (0.81 ms at 100 kHz)
-and CMP_EN falls.
+clock edge. FAST rises with EN itself, so the WE amplifier's clamp holds MP_PASS
+under 40 uA from the start, and it stays high for 48 clocks after the release
+while the double layers charge. The loops settle for 16 quiet clocks at code 32,
+and then bits 5 down to 0 are tried with three clocks per decision, so that a
+30 pF load on OUT has settled before each strobe. The comparator strobes on the
+rising edge, and the logic keeps a bit while OUT is below BUF. DONE rises 81
+clocks after enable (0.81 ms at 100 kHz) and CMP_EN falls.
 
 ## Layout
 
