@@ -33,8 +33,8 @@ Results
 -------
 
 The figures below are from the schematic, from one run of ``make crossings`` on
-the first cut of the channel (benches potential, copy, loops, startup, psr,
-channel and channel_ramp, with their mismatch samples). Each is the worst over
+the channel with FAST raised by EN (benches potential, copy, loops, startup,
+psr, channel and channel_ramp, with their mismatch samples). Each is the worst over
 the three crossing corners.
 
 .. list-table::
@@ -83,6 +83,14 @@ the three crossing corners.
    * - ramp_offset_trimmed
      - 2.45 nA
      - ff_passives_high
+     - met
+   * - fast_pass_current
+     - 24.0 uA
+     - ff_hot_low
+     - met
+   * - keep_alive_current
+     - 357 nA
+     - ss_passives_low
      - met
    * - supply_tone_1k
      - 0.21 nA
