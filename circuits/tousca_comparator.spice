@@ -6,7 +6,7 @@ xmp_ib IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 xmp_nb nb IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_nb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preamplifier, gain about 10
+* preamplifier, gain about 8
 xmn_tail tail nb ts VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2 uA
 xmn_ten ts CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -14,7 +14,7 @@ xmn_inp pm INP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=
 * 16 um2, 0.84 mV sigma
 xmn_inn pp INN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 xrm1 VDD rm1 VSS sky130_fd_pr__res_high_po w=0.69 l=175
-* 330 kOhm a side in four pieces: 1 uA gives 0.33 V of drop and gm R near 10
+* 330 kOhm a side in four pieces: 1 uA gives 0.33 V of drop and gm R near 8
 xrm2 rm1 rm2 VSS sky130_fd_pr__res_high_po w=0.69 l=175
 xrm3 rm2 rm3 VSS sky130_fd_pr__res_high_po w=0.69 l=175
 xrm4 rm3 pm VSS sky130_fd_pr__res_high_po w=0.69 l=175
