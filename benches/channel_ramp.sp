@@ -8,10 +8,7 @@ TOUSCA channel: supply ramp with EN held low, then calibration at open WE
 * supply, references, clock and enable
 * the supply ramps from zero in 100 us and EN rises 50 us after it is up
 vdd vdd 0 pwl(0 0 100u {vdd})
-vref_we_src vref_we_s 0 1.3
-rref_we vref_we_s vref_we 10k
-vref_re_src vref_re_s 0 0.65
-rref_re vref_re_s vref_re 10k
+.include benches/references.inc
 vclk clk_s 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
 rclk clk_s clk 1k
 ven en_s 0 pwl(0 0 150u 0 150.05u {vdd})
@@ -22,22 +19,8 @@ xdut vdd 0 en clk vref_we vref_re we re ce out buf cmp cmp_en fast t5 t4 t3 t2 t
 cload_out out 0 30p
 cload_buf buf 0 30p
 
-* search logic in d_cosim, bridged through the kit's buffers
-.model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 .model sar d_cosim simulation="$ROOT/build/logic/tousca_sar_cosim.so"
-abridge_in [cmp en clk] [d_cmp d_en d_clk] to_digital
-asar [d_cmp d_en d_clk] [d_fast d_cmp_en d_done d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] sar
-abridge_out [d_fast d_cmp_en d_done d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
-+ [a_fast a_cmp_en done a_t5 a_t4 a_t3 a_t2 a_t1 a_t0] to_analog
-xbuf_fast a_fast 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
-xbuf_cmp_en a_cmp_en 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
-xbuf_t5 a_t5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
-xbuf_t4 a_t4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
-xbuf_t3 a_t3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
-xbuf_t2 a_t2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
-xbuf_t1 a_t1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-xbuf_t0 a_t0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+.include benches/sar_cosim.inc
 
 * cell at open WE
 vwe_meter we we_cell 0

@@ -7,19 +7,9 @@ TOUSCA loop stability: each loop broken by a zero-valued probe, the others close
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclk clk 0 0
-vref_we_src vref_we_s 0 1.3
-rref_we vref_we_s vref_we 10k
-vref_re_src vref_re_s 0 0.65
-rref_re vref_re_s vref_re 10k
+.include benches/references.inc
 
-vcmp_en cmp_en 0 0
-vfast fast 0 0
-vt5 t5 0 {vdd}
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
+.include benches/held_logic.inc
 
 xdut vdd 0 en clk vref_we vref_re we re ce ce_amp gate gate_amp casg casg_out buf buf_fb out cmp
 + cmp_en fast t5 t4 t3 t2 t1 t0 tousca_core

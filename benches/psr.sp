@@ -9,10 +9,7 @@ TOUSCA supply rejection: a 20 mV supply tone at 1 uA, small signal
 vdd vdd 0 dc {vdd} ac 20m
 ven en vdd 0
 vclk clk 0 0
-vref_we_src vref_we_s 0 1.3
-rref_we vref_we_s vref_we 10k
-vref_re_src vref_re_s 0 0.65
-rref_re vref_re_s vref_re 10k
+.include benches/references.inc
 
 * logic after calibration: levels follow the supply like a CMOS output
 vcmp_en cmp_en 0 0

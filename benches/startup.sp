@@ -10,10 +10,7 @@ TOUSCA bias start-up as the supply ramps with EN tied high
 vdd vdd 0 pwl(0 0 10u 0 {10u + ramp} {vdd})
 ren vdd en 1k
 vclk clk 0 0
-vref_we_src vref_we_s 0 1.3
-rref_we vref_we_s vref_we 10k
-vref_re_src vref_re_s 0 0.65
-rref_re vref_re_s vref_re 10k
+.include benches/references.inc
 
 * logic inputs held low, as the search logic gives them in reset
 vcmp_en cmp_en 0 0

@@ -9,20 +9,9 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
 rclk clk_s clk 1k
-vref_we_src vref_we_s 0 1.3
-rref_we vref_we_s vref_we 10k
-vref_re_src vref_re_s 0 0.65
-rref_re vref_re_s vref_re 10k
+.include benches/references.inc
 
-* logic after DONE: comparator off, midscale code
-vcmp_en cmp_en 0 0
-vfast fast 0 0
-vt5 t5 0 {vdd}
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
+.include benches/held_logic.inc
 
 xdut vdd 0 en clk vref_we vref_re we re ce out buf cmp cmp_en fast t5 t4 t3 t2 t1 t0 tousca_top
 xcell we re ce tousca_cell rct_we={rct_we}
