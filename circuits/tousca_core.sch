@@ -77,11 +77,19 @@ C {lab_pin.sym} -80 290 0 0 {name=l35 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -80 310 0 0 {name=l36 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -80 330 0 0 {name=l37 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} -80 350 0 0 {name=l38 sig_type=std_logic lab=ib_mir}
-C {lab_pin.sym} -80 370 0 0 {name=l39 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} -80 390 0 0 {name=l40 sig_type=std_logic lab=WE}
-C {lab_pin.sym} 80 250 0 1 {name=l41 sig_type=std_logic lab=CASG_OUT}
-C {lab_pin.sym} 80 270 0 1 {name=l42 sig_type=std_logic lab=CASG}
-C {lab_pin.sym} 80 290 0 1 {name=l43 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -80 370 0 0 {name=l39 sig_type=std_logic lab=WE}
+C {lab_pin.sym} -80 390 0 0 {name=l40 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 80 250 0 1 {name=l41 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 80 270 0 1 {name=l42 sig_type=std_logic lab=CASG_OUT}
+C {tousca_mirror_core.sym} 0 480 0 0 {name=xmirror_core}
+C {lab_pin.sym} -80 480 0 0 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 500 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 520 0 0 {name=l121 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} -80 540 0 0 {name=l122 sig_type=std_logic lab=WE}
+C {lab_pin.sym} 80 480 0 1 {name=l123 sig_type=std_logic lab=CASG}
+C {lab_pin.sym} 80 500 0 1 {name=l124 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 80 520 0 1 {name=l125 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 80 540 0 1 {name=l43 sig_type=std_logic lab=OUT}
 C {tousca_buffer.sym} 400 250 0 0 {name=xbuffer}
 C {lab_pin.sym} 320 250 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 270 0 0 {name=l45 sig_type=std_logic lab=VSS}
@@ -225,19 +233,10 @@ C {lab_pin.sym} 1270 690 0 1 {name=l105 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 1230 720 0 0 {name=l106 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1270 750 0 1 {name=l107 sig_type=std_logic lab=CE}
 C {lab_pin.sym} 1270 720 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {estimated wire loads on the long nets (not extracted)} -100 860 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=wire_gate model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 930 0 1 {name=l109 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 0 990 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 960 0 0 {name=wire_we model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 160 930 0 1 {name=l111 sig_type=std_logic lab=WE}
-C {lab_pin.sym} 160 990 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {estimated wire loads on the long nets outside the drawn core} -100 860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 960 0 0 {name=wire_ce model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l113 sig_type=std_logic lab=CE}
 C {lab_pin.sym} 320 990 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 960 0 0 {name=wire_out model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 480 930 0 1 {name=l115 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 480 990 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 960 0 0 {name=wire_buf model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 930 0 1 {name=l117 sig_type=std_logic lab=BUF}
 C {lab_pin.sym} 640 990 0 1 {name=l118 sig_type=std_logic lab=VSS}

@@ -1,29 +1,14 @@
-* TOUSCA copy path: pass device, copy, regulated cascode, NMOS mirror, keep-alive sink
-.subckt tousca_mirror VDD VSS EN ENB FAST IB GATE WE CASG_OUT CASG OUT
-
-* pass device and copy
-xmp_pass WE GATE VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
-* 1024 um2 each for a 2% 3-sigma copy spread at 100 nA, W/L 4 keeps |VGS| under 1.2 V at 4.5 uA
-xmp_copy cd GATE VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
-xmp_cas min CASG cd VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-* lvt, so CASG stays near 0.8 V at 4.5 uA
-
-* low-voltage cascoded NMOS mirror
-xmn_in a1 min VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=14.5 as=14.5 pd=103 ps=103
-* W/L 20, moderate inversion at 4.5 uA, 320 um2 for matching
-xmn_out a2 min VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=14.5 as=14.5 pd=103 ps=103
-xmn_inc min vbc a1 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=103 ps=103
-* wide cascodes leave OUT saturated down to 0.3 V
-xmn_outc OUT vbc a2 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=103 ps=103
-xmn_vbc vbc vbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 uA at W/L 0.25 puts vbc about 0.2 V above the cascode gate-source voltage
+* TOUSCA copy support: regulated cascode amplifier, keep-alive sink and their bias
+.subckt tousca_mirror VDD VSS EN ENB FAST IB WE CD VBC CASG_OUT
 
 * bias
 xmp_ib IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 * 256 um2, the reference for I_K and the pedestal cancel in the DAC
 xmp_nb nb IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_nb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_vbc vbc IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_vbc VBC IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_vbc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 uA at W/L 0.25 puts VBC, the core's cascode gate, about 0.2 V above its gate-source voltage
 xmn_vcp vcp nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.5 uA
 xmp_vcp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,7 +28,7 @@ xmn_fast WE FAST kb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmn_tail tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_a1 f1 WE tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * offset here moves the copy only through its output resistance
-xmn_a2 f2 cd tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_a2 f2 CD tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_f1 f1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_f2 f2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_c1 fx vcp f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,5 +44,5 @@ xpd_vcp vcp EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xpd_casg CASG_OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd_nb nb ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd_nk nk ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd_vbc vbc ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd_vbc VBC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends tousca_mirror
