@@ -20,8 +20,9 @@ cload_buf buf 0 30p
 * The readout is the voltage across the resistor, so its noise over the
 * resistor's own value is the output current noise. The channel's current
 * gain is within a few percent of one, so that is taken as input-referred.
-* The kit's res_high_po model is marked noiseless (isnoisy=0), so no resistor adds
-* noise here. The readout resistor's own thermal noise would add about 9 pA rms.
+* The resistors are noisy here. The kit's res_high_po body is an ordinary resistor
+* and gives its 4kT/R in .noise (the isnoisy flag in its file sits in a model
+* that is commented out), so the readout resistor's own 9 pA rms is included.
 .control
 op
 let rout = (v(buf) - v(out))/@r.xdut.xcore.xrout1.rbody[i]
