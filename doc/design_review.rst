@@ -114,3 +114,39 @@ configuration (``signoff/tousca.toml`` and the limits it includes).
      - OUT and BUF may carry up to 30 pF each. Each decision gets three
        clocks, and the channel and loops benches carry 30 pF on both.
      - offset_trimmed, buffer_stability
+
+Review of the first landing
+---------------------------
+
+The landed channel was then read as netlists and decks, and its channel
+transient was examined point by point at tt (ten mismatch samples), ss_cold and
+ff_hot, with the supply current taken from transients with EN low. The faults
+below were found that way and mended in the circuits and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The comparator's NOR output latch had no reset. From an operating point
+       it sat balanced with both halves conducting: 18 uA of the supply figure
+       at tt, and up to 50 uA with EN low. CMP had no defined level.
+     - wrong supply figure, undefined output
+     - The latch is cleared whenever CMP_EN is low (CMP low). The decision is
+       still held from the strobe to the falling edge that reads it. Supply
+       figures come from transients.
+     - standby_current, standby_current_mismatch, standby_cmp_level,
+       supply_current
+   * - 17
+     - The noise bench said that the kit's res_high_po is noiseless. The flag
+       it relied on sits in a commented-out model, and the active body gives
+       its 4kT/R in .noise.
+     - false statement
+     - The deck says that the resistors' noise is included. The noise figure
+       already held it, so no figure changed.
+     - noise (the deck's comment)
