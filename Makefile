@@ -1,4 +1,4 @@
-# TOUSCA build: the search logic for d_cosim and the kit cells the benches include
+# TOUSCA build: the search logic for d_cosim, the kit cells the benches include and the drawn core
 
 PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -8,7 +8,7 @@ COSIM := build/logic/tousca_sar_cosim.so
 SAR_SOURCES := logic/tousca_sar.sv logic/tousca_sar_cosim.sv
 
 .PHONY: all clean crossings
-all: $(COSIM) build/stdcells.spice build/tousca_core.spice
+all: $(COSIM) build/stdcells.spice build/tousca_core.spice build/layout/tousca_mirror_core.gds
 
 # xschem needs a config folder even in batch mode, and CI may run with an
 # empty HOME, so it gets one under build/.
@@ -37,10 +37,29 @@ build/stdcells.spice: $(STDCELL_SPICE) scripts/extract_cells.tcl
 	tclsh scripts/extract_cells.tcl $(STDCELL_SPICE) $(STDCELLS) > $@.tmp
 	mv $@.tmp $@
 
+# Drawn blocks: each layout/NAME.tcl is a Magic script that places the kit's
+# generated devices and writes build/layout/NAME.gds. Magic crashes with no
+# HOME at all, so it gets the same stand-in as xschem.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout $(XSCHEM_HOME)
+	rm -f $@
+	HOME=$(XSCHEM_HOME) PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > build/layout/$*.log 2>&1
+	test -s $@
+
+# The layout picture in doc/ is committed: remake it after a layout change.
+# KLayout's Python module lives in the EDA tools' own interpreter.
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+doc/tousca_mirror_core.png: build/layout/tousca_mirror_core.gds scripts/render_layout.py
+	$(PYTHON_EXE) scripts/render_layout.py $< $@ 480
+
 # Crossing corners outside CI: every transistor bench at the corners of
 # benches/crossings.toml, one log per bench in build/crossings/.
 CROSSING_CORNERS := ff_hot_low,ff_passives_high,ss_passives_low
-CROSSING_BENCHES := potential copy loops startup psr channel channel_ramp
+CROSSING_BENCHES := potential copy loops startup psr standby channel channel_ramp
 
 crossings: all
 	mkdir -p build/crossings
@@ -51,4 +70,4 @@ crossings: all
 	grep -h '^row' build/crossings/*.log
 
 clean:
-	rm -rf build/logic build/stdcells.spice build/tousca_core.spice
+	rm -rf build/logic build/stdcells.spice build/tousca_core.spice build/layout

@@ -15,4 +15,11 @@ xmn_out a2 min VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=14.5 as=14.5 pd=
 xmn_inc min VBC a1 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=103 ps=103
 * wide cascodes leave OUT saturated down to 0.3 V
 xmn_outc OUT VBC a2 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=103 ps=103
+
+* layout dummies, every terminal on its rail: one finger at each end of each
+* row, as drawn (8 beside MP_PASS/MP_COPY, 4 beside xmn_in/xmn_out, 4 beside
+* the cascodes); each finger has its own diffusion, 0.29 um past the gate
+xmp_dum VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xmn_dum VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xmn_dumc VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 .ends tousca_mirror_core
