@@ -45,7 +45,6 @@ vstep3 step3 0 pwl(0 0 1420u 0 1420.1u 1)
 .control
 save v(out) v(buf) v(we) v(re) v(ce) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(fast) v(cmp_en)
 + i(vwe_meter) @r.xdut.xcore.xrout1.rbody[i] i(vdd)
-+ @m.xdut.xcore.xmirror_core.xmp_pass.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xmirror.xmn_ik.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xmirror.xmn_boost.msky130_fd_pr__nfet_01v8[id]
 tran 50n 1570u
@@ -58,9 +57,11 @@ meas tran t_trial when v(t4)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 
 * pass device and keep-alive sink while FAST is high, and I_K at rest
-let pass_current = abs(@m.xdut.xcore.xmirror_core.xmp_pass.msky130_fd_pr__pfet_01v8[id])
+* MP_PASS sits in the extracted core, whose devices are renumbered, so its
+* current is taken as what leaves WE: the cell current and the keep-alive sink.
 let keep_alive = @m.xdut.xcore.xmirror.xmn_ik.msky130_fd_pr__nfet_01v8[id]
 let keep_alive_fast = keep_alive + @m.xdut.xcore.xmirror.xmn_boost.msky130_fd_pr__nfet_01v8[id]
+let pass_current = icell + keep_alive_fast
 let pass_fast_peak = vecmax(pass_current*(v(fast) gt 0.9))
 meas tran ik_fast avg keep_alive_fast from=300u to=400u
 meas tran ik_rest avg keep_alive from=1100u to=1120u

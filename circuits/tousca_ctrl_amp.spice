@@ -7,7 +7,7 @@ xmpb IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=3.48 as=3.48 pd=25.7
 xmpt tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ 4 uA tail
 xmpc cascode IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 0.5 uA cascode bias
 xmpl CE IB VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=32 ad=19.72 as=19.72 pd=145.86 ps=145.86 $ 8 uA output load
-xmnb cascode cascode VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ strong inversion, ~0.86 V leaves 0.19 V on xmn1/xmn2
+xmnb cascode cascode VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ strong inversion, ~1.0 V keeps the stacked mirror saturated
 
 * input pair
 * The pair bulk goes to VDD, which lifts the tail by about 0.1 V and keeps the pair saturated under the cascodes.
@@ -22,8 +22,12 @@ xmp4 first VSS drain2 drain2 sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9
 * nmos cascoded mirror
 xmn3 mirror cascode source3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion cascode
 xmn4 first cascode source4 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn3
-xmn1 source3 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 64 um2, gm 0.84 of gm1, 0.35 mV input sigma
-xmn2 source4 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches xmn1
+* Each mirror side is two L=20 devices in series. Referred to the input, the
+* mirror's flicker noise falls with its length, and the models stop at L=20.
+xmn1 source3 mirror stack1 VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ strong inversion, low gm against the pair
+xmn1s stack1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xmn2 source4 mirror stack2 VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ matches xmn1
+xmn2s stack2 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * output stage
 xmn6 CE first VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 245 uS at 12 uA; sinks ~1 mA at CE 0.2 V

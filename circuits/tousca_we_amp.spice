@@ -10,8 +10,8 @@ xcasc_sink casc_p bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.14
 xcasc_bias casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ strong inversion, puts the fold nodes about 0.27 V below VDD
 
 * input pair
-xin_we fold_we WE tail VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=20.88 as=20.88 pd=149.22 ps=149.22 $ deep weak inversion for gm per uA, 64 um2 for offset
-xin_ref fold_ref VREF_WE tail VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=20.88 as=20.88 pd=149.22 ps=149.22 $ matches xin_we
+xin_we fold_we WE tail VSS sky130_fd_pr__nfet_01v8 w=256 l=4 nf=32 ad=39.44 as=39.44 pd=281.86 ps=281.86 $ weak inversion, 1024 um2 for flicker noise and offset
+xin_ref fold_ref VREF_WE tail VSS sky130_fd_pr__nfet_01v8 w=256 l=4 nf=32 ad=39.44 as=39.44 pd=281.86 ps=281.86 $ matches xin_we
 xtail tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=38 l=10 nf=76 ad=5.65 as=5.65 pd=61.62 ps=61.62 $ 76 units, 19 uA, leaves the cascodes 1.6 uA at tt and 0.5 uA at ss_cold
 
 * folding sources and cascodes
