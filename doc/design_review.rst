@@ -96,10 +96,10 @@ configuration (``signoff/tousca.toml`` and the limits it includes).
        extracted, but the schematic rows alone could pass. 640 Ohm of extra
        source resistance on MP_COPY costs 2.8% of gain.
      - risks copy gain
-     - The copy and psr benches must be rerun on the whole channel with the
-       extracted core at every corner, under the same limits. The core is not
-       drawn yet.
-     - listed in signoff/pending until the core is drawn
+     - The mirror core is drawn common-centroid with symmetric source straps,
+       and every channel bench simulates its extracted netlist at every corner,
+       under the same limits.
+     - copy_gain, supply_tone_1k, core_copy_gain (extracted core)
    * - 13
      - With EN tied high while the supply ramps, the search logic never sees
        a reset and may wake with DONE high and any code.
