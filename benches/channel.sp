@@ -56,13 +56,25 @@ let readout = v(buf) - v(out)
 meas tran t_trial when v(t4)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 
-* pass device and keep-alive sink while FAST is high, and I_K at rest
+* cell potential when FAST falls, and the time it first came within 5 mV of 650 mV
+* The WE amplifier's offset can keep the cell a few mV short of 650 mV itself.
+* A failed meas keeps the value it had, so each starts from one that fails plainly.
+let vcell = v(we) - v(re)
+let t_fast_end = 0
+let vcell_fast_end = 0
+let t_charged = 1
+meas tran t_fast_end when v(fast)=0.9 fall=1
+meas tran vcell_fast_end find vcell when v(fast)=0.9 fall=1
+meas tran t_charged when vcell=0.645 rise=1
+
+* pass device from enable to DONE, keep-alive sink while FAST is high, and I_K at rest
 * MP_PASS sits in the extracted core, whose devices are renumbered, so its
 * current is taken as what leaves WE: the cell current and the keep-alive sink.
 let keep_alive = @m.xdut.xcore.xmirror.xmn_ik.msky130_fd_pr__nfet_01v8[id]
 let keep_alive_fast = keep_alive + @m.xdut.xcore.xmirror.xmn_boost.msky130_fd_pr__nfet_01v8[id]
 let pass_current = icell + keep_alive_fast
-let pass_fast_peak = vecmax(pass_current*(v(fast) gt 0.9))
+let until_done = (time ge 20u) * (time le t_done)
+let pass_peak = vecmax(pass_current*until_done)
 meas tran ik_fast avg keep_alive_fast from=300u to=400u
 meas tran ik_rest avg keep_alive from=1100u to=1120u
 meas tran ir_pre find ir when v(t4)=0.9 rise=1
@@ -101,10 +113,16 @@ echo "gain_error_pct = $&err1"
 echo "gain_error_pct = $&err2"
 echo "gain_error_pct = $&err3"
 echo "calibrated_ms = $&t_cal"
-let pass_fast_peak_ua = 1e6*pass_fast_peak
+let pass_peak_ua = 1e6*pass_peak
+let fast_end_us = 1e6*(t_fast_end - 20u)
+let fast_end_error_mv = 1e3*(vcell_fast_end - 0.65)
+let charged_us = 1e6*(t_charged - 20u)
 let ik_fast_ua = 1e6*ik_fast
 let ik_rest_na = 1e9*ik_rest
-echo "pass_fast_peak_ua = $&pass_fast_peak_ua"
+echo "pass_peak_ua = $&pass_peak_ua"
+echo "fast_end_us = $&fast_end_us"
+echo "fast_end_error_mv = $&fast_end_error_mv"
+echo "charged_us = $&charged_us"
 echo "ik_fast_ua = $&ik_fast_ua"
 echo "ik_rest_na = $&ik_rest_na"
 .endc

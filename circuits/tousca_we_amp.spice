@@ -31,12 +31,38 @@ xreplica_1 replica_1 replica VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 nf=1 ad=2.
 xreplica_2 replica_2 replica replica_1 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreplica_3 replica_3 replica replica_2 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreplica_4 replica replica replica_3 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_on replica FAST replica_sink VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 1.75 uA while FAST is high
-xreplica_sink replica_sink bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=10 nf=7 ad=0.65 as=0.65 pd=7.11 ps=7.11 $ 7 units, 1.75 uA, xshift takes 1 uA and leaves 0.75 uA, so about 24 uA in MP_PASS
+xreplica_on replica FAST replica_sink VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, about 2 uA while FAST is high
+xreplica_sink replica_sink bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=10 nf=5 ad=0.51 as=0.51 pd=5.53 ps=5.53 $ 5 units, 1.25 uA, xshift takes 1 uA and leaves 0.25 uA that follows the bias
+xreplica_flat replica_sink flat_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ matches xflat_n, 0.77 uA, so MP_PASS holds 26 to 28 uA at tt
 xshift_src shift_feed IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ four units, 1 uA
 xshift_on clamp_bias FASTB shift_feed VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 1 uA while FAST is high
 xshift clamp_bias clamp_bias replica VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift, 1 uA at the density of xclamp
 xclamp VDD clamp_bias GATE VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 12 times xshift, above the 11 uA pull-down of the amplifier
+
+* clamp current, VGS over R
+* The replica runs mostly on VGS over R, which stays within 2% over tt, ss_cold
+* and ff_hot. The bias alone falls to 0.6 of typical at ss_cold, where MP_PASS
+* must still charge WE within FAST. The 0.25 uA left from the bias offsets part
+* of the resistor spread at the crossings.
+xflat_src flat_feed IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 0.25 uA
+xflat_on flat_drive FASTB flat_feed VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 0.25 uA while FAST is high
+xflat_sense flat_drive flat_top VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ weak inversion, so its VGS falls with temperature
+xflat_follow flat_mirror flat_drive flat_top VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xflat_r1 flat_top flat_r1 VSS sky130_fd_pr__res_high_po w=0.69 l=125 $ about 630 kOhm in all, 0.49 V of VGS gives 0.77 uA at tt
+xflat_r2 flat_r1 flat_r2 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_r3 flat_r2 flat_r3 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_r4 flat_r3 flat_r4 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_r5 flat_r4 flat_r5 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_r6 flat_r5 flat_r6 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_r7 flat_r6 flat_r7 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_r8 flat_r7 flat_r8 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_r9 flat_r8 flat_r9 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_r10 flat_r9 flat_r10 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_r11 flat_r10 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xflat_cc flat_drive VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, without it the loop rings against the gate of xflat_sense
+xflat_p flat_mirror flat_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ lvt leaves the follower 0.4 V at ss_cold
+xflat_out flat_n flat_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ matches xflat_p
+xflat_n flat_n flat_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ moderate inversion, low VDSsat for the replica node at 0.13 V
 
 * power down and clamp off
 xoff_ib IB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch, no DC current
@@ -48,5 +74,7 @@ xoff_replica replica FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0
 xoff_replica_en replica EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch, no DC current
 xoff_clamp clamp_bias FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch, no DC current
 xoff_clamp_en clamp_bias ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch, no DC current
+xoff_flat flat_drive FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch, no DC current
+xoff_flat_mirror flat_mirror FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch, no DC current
 
 .ends tousca_we_amp

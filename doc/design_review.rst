@@ -142,6 +142,16 @@ below were found that way and mended in the circuits and benches.
        figures come from transients.
      - standby_current, standby_current_mismatch, standby_cmp_level,
        supply_current
+   * - 16
+     - At ss_cold the FAST clamp held MP_PASS at 12 to 14 uA, so the cell
+       stood at 0.559 V when FAST fell, and the free loop then drove MP_PASS
+       to 48 uA. The row on the peak looked only while FAST was high.
+     - hid a limit, thin calibration margin
+     - The clamp's replica runs mostly on a VGS over R current that is flat
+       over the corners, so MP_PASS holds 21 to 30 uA at every corner and
+       crossing and the cell is charged before FAST falls.
+     - fast_pass_current and fast_end_potential with their mismatch rows
+       (peak from enable until DONE), the crossing runs
    * - 17
      - The noise bench said that the kit's res_high_po is noiseless. The flag
        it relied on sits in a commented-out model, and the active body gives
