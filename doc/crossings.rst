@@ -32,10 +32,13 @@ same benches and limits (corners in ``benches/crossings.toml``):
 Results
 -------
 
-The figures below are from the schematic, from one run of ``make crossings`` on
-the channel with FAST raised by EN (benches potential, copy, loops, startup,
-psr, channel and channel_ramp, with their mismatch samples). Each is the worst over
-the three crossing corners.
+The figures below come from one run of ``make crossings`` (10.5 minutes on
+8 cores) with the mirror core drawn and its extracted netlist in every bench,
+the other blocks as schematics. It ran the benches potential, copy, loops,
+startup, psr, standby, channel and channel_ramp, each with its mismatch
+samples (10 a corner for the channel and standby rows, 20 for copy gain, 30
+for the potential error). Each figure is the worst over the three crossing
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -45,35 +48,35 @@ the three crossing corners.
      - Where
      - Status
    * - potential_error
-     - 0.073 mV
-     - ff_passives_high
+     - 0.093 mV
+     - ff_hot_low, open
      - met
    * - potential_error_mismatch
-     - -3.60 mV
-     - ss_passives_low
+     - 2.27 mV
+     - ff_hot_low
      - met
    * - copy_gain
      - -0.45%
      - ff_hot_low
      - met
    * - copy_gain_mismatch (stretch)
-     - -3.09%
+     - -2.91%
      - ss_passives_low
-     - missed, on the pending list
+     - met
    * - function_corners
      - -0.44%
      - ff_hot_low
      - met
    * - offset_trimmed
-     - 2.45 nA
+     - 2.46 nA
      - ff_passives_high
      - met
    * - offset_trimmed_mismatch
-     - -12.5 nA
+     - -14.8 nA
      - ss_passives_low
      - met
    * - offset_pretrim_mismatch (printed)
-     - -21.6 nA
+     - -20.5 nA
      - ss_passives_low
      - printed
    * - calibration_time
@@ -81,11 +84,27 @@ the three crossing corners.
      - every crossing
      - met
    * - ramp_offset_trimmed
-     - 2.45 nA
+     - 2.46 nA
      - ff_passives_high
      - met
+   * - ramp_calibration_time
+     - 0.81 ms
+     - every crossing
+     - met
    * - fast_pass_current
-     - 24.0 uA
+     - 28.6 uA
+     - ss_passives_low
+     - met
+   * - fast_pass_current_mismatch
+     - 29.1 uA
+     - ss_passives_low
+     - met
+   * - fast_end_potential
+     - -0.10 mV
+     - ss_passives_low
+     - met
+   * - fast_end_potential_mismatch
+     - 1.35 mV
      - ff_hot_low
      - met
    * - keep_alive_current
@@ -93,19 +112,35 @@ the three crossing corners.
      - ss_passives_low
      - met
    * - supply_tone_1k
-     - 0.21 nA
+     - 0.19 nA
+     - ss_passives_low
+     - met
+   * - supply_tone_100k (stretch)
+     - 0.038 mV
+     - ss_passives_low
+     - met
+   * - standby_current
+     - 90.2 nA
      - ff_passives_high
      - met
+   * - standby_current_mismatch
+     - 103 nA
+     - ff_passives_high
+     - met
+   * - standby_cmp_level
+     - 1.1 uV
+     - ff_hot_low
+     - met
    * - control_loop_stability
-     - 66.7 deg
-     - ff_hot_low, open WE
+     - 59.8 deg
+     - ss_passives_low, open WE
      - met
    * - we_loop_stability
-     - 62.6 deg
+     - 60.9 deg
      - ff_passives_high, open WE
      - met
    * - cascode_loop_stability
-     - 82.0 deg
+     - 73.6 deg
      - ss_passives_low, open WE
      - met
    * - buffer_stability
@@ -113,13 +148,13 @@ the three crossing corners.
      - ss_passives_low, open WE
      - met
    * - bias_startup
-     - 0.94 us
+     - 0.95 us
      - ss_passives_low, 1 us ramp
      - met
 
-Noise and supply current were not run at the crossings. The 3-sigma copy-gain
-spread at 100 nA is the only miss. It is a stretch row, and the same spread
-was -3.17% in a 20-sample run at ss_cold outside CI. By a hand estimate from
-the kit's mismatch coefficient, the MP_PASS and MP_COPY pair alone gives about
-0.9% of sigma at 100 nA in the cold. That was not separated in simulation. The
-pair's area is set against the gate load of the WE loop.
+Every row is met at every crossing. Noise and supply current were not run
+there. The WE current still moving at the first trial was 0.86 nA at most
+(ff_passives_high). The 3-sigma copy-gain spread at 100 nA, a stretch row that
+missed at -3.09% on the schematic before the core was drawn, now reads -2.91%
+at ss_passives_low. The drawn core places each finger as its own device, so
+each gets its own mismatch draw.
