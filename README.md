@@ -28,58 +28,72 @@ conducting at zero cell current, and the trim DAC cancels that pedestal at OUT.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), simulated with
-ngspice on the kit's models by `signoff run signoff/tousca.toml` in CI, at the
-corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, high resistors and
-capacitors) and ff_hot (ff, 85 C, 1.9 V, low). Each figure is the worst over the
-corners and cell currents that its row covers. Mismatch rows use signoff's fixed
-seeds.
+The mirror core is drawn, and every bench simulates its extracted netlist
+(capacitance only) inside the whole channel, while the other blocks stay
+schematics with estimated wire loads. The figures below come from one CI run of
+`bash .ci/run` on a clean clone, that is `signoff run signoff/tousca.toml` and
+`signoff run signoff/tousca_mirror_core.toml` with ngspice on the kit's models,
+at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, high resistors and
+capacitors) and ff_hot (ff, 85 C, 1.9 V, low). Each figure is the worst over
+the corners and cell currents that its row covers. Mismatch rows use signoff's
+fixed seeds.
 
-| Row | What | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| potential_error | Cell potential error, 4 uA to open | within ±12 mV | 0.064 mV | ff_hot, open | met |
-| potential_error_mismatch | Cell potential error, 3 sigma of 30 samples, 1 uA | within ±12 mV | -3.64 mV | ss_cold | met |
-| copy_gain | Copy gain error, 100 nA to 4 uA | within ±3% | -0.32% | ff_hot | met |
-| copy_gain_mismatch | Copy gain error at 100 nA, 3 sigma of 20 samples (stretch) | within ±3% | -2.55% | tt | met |
-| function_typical | Channel gain error after calibration, 100 nA, 1 uA, 4 uA | within ±3% | -0.27% | tt | met |
-| function_corners | The same at every corner | within ±3% | -0.31% | ff_hot | met |
-| offset_trimmed | Offset after calibration | within ±40 nA | 2.27 nA | ff_hot | met |
-| offset_trimmed_mismatch | Offset after calibration, 10 samples a corner | within ±40 nA | 11.1 nA | tt, sample 6 | met |
-| offset_pretrim | Offset before calibration (printed) | none | -8.8 nA | ss_cold | printed |
-| offset_pretrim_mismatch | Offset before calibration, 10 samples a corner (printed) | none | -17.6 nA | tt | printed |
-| calibration_time | Calibrated and within 1 mV of final, from enable | 1 ms at most | 0.81 ms | every corner | met |
-| supply_tone_1k | Input-referred current from 20 mV at 1 kHz on VDD, 1 uA | 5 nA at most | 0.21 nA | ss_cold | met |
-| supply_tone_100k | Cell potential from 20 mV at 100 kHz on VDD (stretch) | 1 mV at most | 0.057 mV | ff_hot | met |
-| supply_current | Supply current at 4 uA | 100 uA at most | 89.7 uA | tt | met |
-| noise | Input-referred noise, 1 Hz to 1 kHz, .noise estimate (stretch) | 250 pA at most | 362 pA | ff_hot | missed, pending |
-| control_loop_stability | CE loop phase margin | 45 deg at least | 66.0 deg | ff_hot, open | met |
-| we_loop_stability | WE loop phase margin | 45 deg at least | 58.4 deg | ss_cold, open | met |
-| cascode_loop_stability | Regulated cascode phase margin | 45 deg at least | 82.3 deg | ff_hot, open | met |
-| buffer_stability | Buffer phase margin | 45 deg at least | 57.7 deg | ff_hot, open | met |
-| bias_startup | Bias within 1% after a 1 us or 1 ms supply ramp | 100 us at most | 1.15 us | ss_cold, 1 us ramp | met |
-| ramp_offset_trimmed | Offset after a supply ramp with EN held low (project row) | within ±40 nA | 2.27 nA | ff_hot | met |
-| ramp_calibration_time | Calibration time after that ramp (project row) | 1 ms at most | 0.81 ms | every corner | met |
-| fast_pass_current | Peak MP_PASS current while FAST is high (project row) | 40 uA at most | 26.6 uA | ff_hot | met |
-| keep_alive_current | I_K at rest (project row) | 250 nA at least | 264 nA | ss_cold | met |
+| Row | What | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| potential_error | Cell potential error, 4 uA to open | within ±12 mV | 0.077 mV | ff_hot, open | extracted core | met |
+| potential_error_mismatch | Cell potential error, 3 sigma of 30 samples, 1 uA | within ±12 mV | 2.22 mV | ff_hot | extracted core | met |
+| copy_gain | Copy gain error, 100 nA to 4 uA | within ±3% | -0.32% | ff_hot | extracted core | met |
+| core_copy_gain | The same, judged in the drawn core's own configuration | within ±3% | -0.32% | ff_hot | extracted core | met |
+| copy_gain_mismatch | Copy gain error at 100 nA, 3 sigma of 20 samples (stretch) | within ±3% | -2.41% | tt | extracted core | met |
+| function_typical | Channel gain error after calibration, 100 nA, 1 uA, 4 uA | within ±3% | -0.27% | tt | extracted core | met |
+| function_corners | The same at every corner | within ±3% | -0.31% | ff_hot | extracted core | met |
+| offset_trimmed | Offset after calibration | within ±40 nA | 2.28 nA | ff_hot | extracted core | met |
+| offset_trimmed_mismatch | Offset after calibration, 10 samples | within ±40 nA | -11.7 nA | tt, sample 10 | extracted core | met |
+| offset_pretrim | Offset before calibration (printed) | none | -8.7 nA | tt | extracted core | printed |
+| offset_pretrim_mismatch | Offset before calibration, 10 samples (printed) | none | -16.1 nA | tt | extracted core | printed |
+| calibration_time | Calibrated and within 1 mV of final, from enable | 1 ms at most | 0.81 ms | every corner | extracted core | met |
+| supply_tone_1k | Input-referred current from 20 mV at 1 kHz on VDD, 1 uA | 5 nA at most | 0.19 nA | ss_cold | extracted core | met |
+| supply_tone_100k | Cell potential from 20 mV at 100 kHz on VDD (stretch) | 1 mV at most | 0.030 mV | ff_hot | extracted core | met |
+| supply_current | Supply current at 4 uA | 100 uA at most | 71.5 uA | tt | extracted core | met |
+| noise | Input-referred noise, 1 Hz to 1 kHz, .noise estimate (stretch) | 250 pA at most | 238 pA | ff_hot | extracted core | met |
+| control_loop_stability | CE loop phase margin | 45 deg at least | 64.9 deg | ff_hot, open | extracted core | met |
+| we_loop_stability | WE loop phase margin | 45 deg at least | 57.4 deg | ss_cold, open | extracted core | met |
+| cascode_loop_stability | Regulated cascode phase margin | 45 deg at least | 74.1 deg | ff_hot, open | extracted core | met |
+| buffer_stability | Buffer phase margin | 45 deg at least | 57.7 deg | ff_hot, open | extracted core | met |
+| bias_startup | Bias within 1% after a 1 us or 1 ms supply ramp | 100 us at most | 1.17 us | ss_cold, 1 us ramp | extracted core | met |
+| ramp_offset_trimmed | Offset after a supply ramp with EN held low (project row) | within ±40 nA | 2.28 nA | ff_hot | extracted core | met |
+| ramp_calibration_time | Calibration time after that ramp (project row) | 1 ms at most | 0.81 ms | every corner | extracted core | met |
+| fast_pass_current | Peak MP_PASS current from enable until DONE (project row) | 40 uA at most | 30.5 uA | ff_hot | extracted core | met |
+| fast_pass_current_mismatch | The same, 10 samples a corner (project row) | 40 uA at most | 32.2 uA | ff_hot, sample 5 | extracted core | met |
+| fast_end_potential | Cell potential error when FAST falls (project row) | within ±12 mV | -0.09 mV | ss_cold | extracted core | met |
+| fast_end_potential_mismatch | The same, 10 samples a corner (project row) | within ±12 mV | 1.30 mV | ff_hot, sample 1 | extracted core | met |
+| keep_alive_current | I_K at rest (project row) | 250 nA at least | 264 nA | ss_cold | extracted core | met |
+| standby_current | Supply current with EN low, from a transient (project row) | 1 uA at most | 90.2 nA | ff_hot | extracted core | met |
+| standby_current_mismatch | The same, 10 samples a corner (project row) | 1 uA at most | 103 nA | ff_hot, sample 4 | extracted core | met |
+| standby_cmp_level | CMP with EN low (project row) | 0.18 V at most | 1.1 uV | ff_hot | extracted core | met |
 
 The model, the logic bench, the reset test and the flow rows have no bench yet
 and stand on the pending list. The channel bench also prints the trim code it
 settled on and the WE current's distance from its final value at the first trial:
-0.3 nA at ff_hot, 0.9 nA at tt and 5.2 nA at ss_cold. The offset budget carries 1 nA for
-it, and the trimmed offset still has room for the rest.
+0.25 nA at ff_hot, 0.38 nA at tt and 0.89 nA at ss_cold, inside the 1 nA that the
+offset budget carries for it.
 
-The same benches were also run outside CI at the crossing corners (`make
-crossings`), and their results are recorded under Crossing corners in doc/.
+Outside CI, 20 mismatch samples of the copy bench at each corner gave a 3-sigma
+copy-gain spread at 100 nA of -2.58% at ss_cold, which was -3.17% on the
+schematic before the core was drawn. The drawn core places each finger as its
+own device, with its own mismatch draw. The same benches were also run at the
+crossing corners (`make crossings`), and their results are recorded under
+Crossing corners in doc/. Every row was met there.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which
 CI prints on every run.
 
 ## Setup and test
 
-The machine needs ngspice 45 (with `vlnggen`), Verilator, xschem, tclsh with
-tcllib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. `signoff` is a tool the project needs and does not contain. Its last
-line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means
+The machine needs ngspice 45 (with `vlnggen`), Verilator, xschem, Magic,
+tclsh with tcllib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. `signoff` is a tool the project needs and does not
+contain. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 ```
@@ -88,8 +102,9 @@ bash .ci/run
 ```
 
 `make` builds the search logic for d_cosim, netlists the xschem drawing of the
-channel and copies the two standard cells the benches use out of the PDK. The
-second command is the whole CI run: tools, build, the tcltest suite and
+channel, writes the mirror core's GDS from its Magic script and copies the two
+standard cells the benches use out of the PDK. The second command is the whole
+CI run: tools, build, the tcltest suite and
 `signoff run` on each configuration in `signoff/`, then the pending list. It
 ends with a line `N passed, N failed`.
 
@@ -122,34 +137,51 @@ power-on reset of its own. A channel run ramps VDD with EN low and then enables
 EN rising releases the logic through a two-flop synchroniser on the falling
 clock edge. FAST rises with EN itself, so the WE amplifier's clamp holds MP_PASS
 under 40 uA from the start, and it stays high for 48 clocks after the release
-while the double layers charge. The loops settle for 16 quiet clocks at code 32,
-and then bits 5 down to 0 are tried with three clocks per decision, so that a
-30 pF load on OUT has settled before each strobe. The comparator strobes on the
-rising edge, and the logic keeps a bit while OUT is below BUF. DONE rises 81
-clocks after enable (0.81 ms at 100 kHz) and CMP_EN falls.
+while the double layers charge. The clamp's replica runs mostly on a gate-source
+voltage over a res_high_po resistor, which hardly moves over the corners, so
+MP_PASS carries 21 to 30 uA at every corner and crossing and the WE double layer
+is charged 250 to 350 us after enable, well before FAST falls at 520 us. The
+loops settle for 16 quiet clocks at code 32, and then bits 5 down to 0 are tried
+with three clocks per decision, so that a 30 pF load on OUT has settled before
+each strobe. The comparator strobes on the rising edge, and the logic keeps a
+bit while OUT is below BUF. DONE rises 81 clocks after enable (0.81 ms at
+100 kHz) and CMP_EN falls, which clears the comparator's output latch and holds
+CMP low until the next calibration.
 
 ## Layout
 
-No block is drawn yet. The mirror core (MP_PASS, MP_COPY, MP_CAS and the NMOS
-mirror) is the first to be drawn, common-centroid in Magic. Copy gain and supply
-rejection are required with that core extracted, so once it is drawn the copy
-and psr benches run on the whole channel with the extracted core in place, at
-every corner, under the same limits. Until then both rows stand on the schematic
-and the extracted core is on the pending list.
+The mirror core (MP_PASS, MP_COPY, MP_CAS and the four devices of the NMOS
+mirror, with their dummies) is drawn in Magic by `layout/tousca_mirror_core.tcl`
+from the kit's device generators, one finger per instance. MP_PASS and MP_COPY
+alternate ABBA over BAAB in four rows, and the NMOS mirror pair and its cascodes
+are two more common-centroid groups, each in its own guard ring. VDD and VSS
+come in at the middle line of their arrays, so MP_PASS and MP_COPY see the same
+source resistance (about 4.4 Ohm each by a hand estimate). The core is
+116.8 um by 72.0 um, 8410 um2. Its own configuration, `signoff/tousca_mirror_core.toml`,
+passes DRC in KLayout's and Magic's decks and LVS, and holds the row
+core_copy_gain with the extracted core in the whole channel. Floor plan and
+strap estimate are in doc/mirror_core_layout.rst.
+
+![tousca_mirror_core, wells, diffusion, poly and metal1 to metal4](doc/tousca_mirror_core.png)
+
+The picture is drawn from the built GDS by `make doc/tousca_mirror_core.png`
+(scripts/render_layout.py, with KLayout's module in `$PYTHON_EXE`).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, the xschem drawing `tousca_core.sch` with a symbol per block, and `tousca_top.spice` |
+| layout/ | the Magic script of the mirror core |
 | logic/ | `tousca_sar.sv` and its d_cosim wrapper |
-| benches/ | one ngspice deck per bench, and the cell model |
-| signoff/ | `tousca.toml`, the copied limits and `pending` |
-| scripts/, tests/ | the standard-cell extraction script and its tcltest file, test inputs and the planted fault |
-| doc/ | `design_review.rst` and short notes on design failures met on the way |
+| benches/ | one ngspice deck per bench, the cell model, and the crossing corners |
+| signoff/ | `tousca.toml` for the channel, `tousca_mirror_core.toml` for the drawn core, the copied limits and `pending` |
+| scripts/, tests/ | the standard-cell extraction script with its tcltest file, the layout picture script, test inputs and the planted faults (the cascode amplifier's inputs swapped, and one MP_COPY finger drawn as MP_PASS) |
+| doc/ | `design_review.rst`, the crossing corners, the core's floor plan, the layout picture and short notes on design failures met on the way |
 
-`tousca_core.sch` holds the seven blocks, the readout resistor, the cell-short
-switch and the estimated wire loads, with each feedback loop brought out as a
+`tousca_core.sch` holds the eight blocks (the mirror core apart from the cascode
+amplifier, keep-alive sink and bias of `tousca_mirror`), the readout resistor,
+the cell-short switch and the estimated wire loads on the nets outside the core, with each feedback loop brought out as a
 pair of ports (CE_AMP and CE, GATE_AMP and GATE, CASG_OUT and CASG, BUF and
 BUF_FB). `tousca_top.spice` joins the pairs. The loops bench instantiates the
 core and breaks one pair at a time with a zero-valued probe.
