@@ -59,11 +59,11 @@ capacitance only, so these figures are not checked by a tool.
 Checks
 ------
 
-``signoff run signoff/tousca_mirror_core.toml --only drc,lvs,pex`` finds no
-violation in KLayout's deck nor in Magic's full rules, matches 10 devices and
-8 ports, and extracts 1194 fF of wiring. The row core_copy_gain waits for the
-copy bench on the whole channel with the extracted core. The planted fault
+In the CI run, ``signoff run signoff/tousca_mirror_core.toml`` found no
+violation in KLayout's deck nor in Magic's full rules, matched 10 devices and
+8 ports, and held core_copy_gain at -0.32% (ff_hot) with the extracted core in
+the whole channel. The planted fault
 ``tests/faults/layout_copy_finger_as_pass.patch`` (one MP_COPY finger typed
-as MP_PASS) is caught by lvs.
+as MP_PASS) is caught by lvs. Antenna and density rules were not run.
 
 ``make doc/tousca_mirror_core.png`` redraws the picture from the built GDS.
