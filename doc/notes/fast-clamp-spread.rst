@@ -15,6 +15,7 @@ NMOS whose gate-source voltage is held across 630 kOhm of res_high_po), which
 measured 0.774, 0.792 and 0.782 uA at tt, ss_cold and ff_hot, plus 0.25 uA
 from the bias that offsets part of the resistor spread at the crossings. It is
 switched with FAST and draws nothing otherwise. A 1 pF MIM on its drive node
-stops it ringing. The clamp now holds 21 to 30 uA at every corner and crossing,
+stops it ringing. In channel bench runs on the schematic, one a corner, the
+clamp now holds 21 to 30 uA at every corner and crossing,
 the cell comes within 5 mV of 650 mV 150 us or more before FAST falls, and the
 channel bench takes the MP_PASS peak from enable until DONE.

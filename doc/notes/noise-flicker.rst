@@ -41,7 +41,7 @@ low:
 
 The control amplifier's noise came from its NMOS mirror, whose gm is 0.84 of
 the pair's. Enlarging the lvt pair alone (96/6 to 384/6) together with the
-WE pair below gave 267 pA at tt, 266 pA at ss_cold and 276 pA at ff_hot, still
+WE pair below gave, on the schematic, 267 pA at tt, 266 pA at ss_cold and 276 pA at ff_hot, still
 a miss.
 
 Fix: each side of the control amplifier's mirror is two w=16 l=20 devices in
@@ -49,8 +49,9 @@ series, because a longer mirror device refers less flicker noise to the input,
 and the kit's models stop at l=20. The cascode bias device went from 0.5/10 to
 0.42/16 so that the stacked mirror stays saturated. The WE amplifier's input
 pair went from 128/0.5 to 256/4 (1024 um2 each, still in weak inversion).
-Bias currents are unchanged. The noise bench then gave 225 pA at tt, 215 pA at
-ss_cold and 238 pA at ff_hot. The control loop's crossover fell from about
+Bias currents are unchanged. The noise bench (``signoff sim``, one run a corner, on
+the schematic) then gave 225 pA at tt, 215 pA at ss_cold and 238 pA at ff_hot,
+and the same with the mirror core extracted. The control loop's crossover fell from about
 4.5 MHz to 1.7 MHz with 65 degrees or more, and the 3-sigma potential error
 fell from 3.6 to 2.2 mV. The copy mirror (xmn_in, xmn_out) is now the largest
 contributor and the next place to look for margin.
