@@ -211,10 +211,8 @@ rect m3 $s_vddl [expr {$y3 - 1.2}] [expr {$s_vddl + 2.0}] [expr {$y0 + 1.2}]
 rect m3 $s_vddr [expr {$y3 - 1.2}] [expr {$s_vddr + 2.0}] [expr {$y0 + 1.2}]
 
 # VDD enters on metal4 at the middle line, so that the feed is the same
-# seen from A and from B. Hand estimate with the kit's sheet and contact
-# resistances: 4.4 ohm from the VDD pin to each device's sources, of which
-# 3.4 ohm is the contact stack of its 8 fingers (23 licon, 22 mcon, 6 via1
-# each) and 1.0 ohm metal; the difference is zero by symmetry.
+# seen from A and from B. The hand estimate of the strap resistance is in the
+# core's floor-plan document.
 rect m4 $s_vddl [expr {$ymid - 1.0}] [expr {$s_vddr + 2.0}] [expr {$ymid + 1.0}]
 via_fill via3 $s_vddl [expr {$ymid - 1.0}] [expr {$s_vddl + 2.0}] [expr {$ymid + 1.0}]
 via_fill via3 $s_vddr [expr {$ymid - 1.0}] [expr {$s_vddr + 2.0}] [expr {$ymid + 1.0}]
