@@ -8,7 +8,8 @@ COSIM := build/logic/tousca_sar_cosim.so
 SAR_SOURCES := logic/tousca_sar.sv logic/tousca_sar_cosim.sv
 
 .PHONY: all clean crossings
-all: $(COSIM) build/stdcells.spice build/tousca_core.spice build/layout/tousca_mirror_core.gds
+all: $(COSIM) build/stdcells.spice build/tousca_core.spice build/layout/tousca_mirror_core.gds \
+  build/model/tousca_channel.osdi
 
 # xschem needs a config folder even in batch mode, and CI may run with an
 # empty HOME, so it gets one under build/.
@@ -31,6 +32,11 @@ $(COSIM): $(SAR_SOURCES)
 	  $(addprefix ../../,$(SAR_SOURCES)) > vlnggen.log 2>&1
 	test -f build/logic/.so
 	mv build/logic/.so $@
+
+# channel model for ngspice
+build/model/tousca_channel.osdi: model/tousca_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 build/stdcells.spice: $(STDCELL_SPICE) scripts/extract_cells.tcl
 	mkdir -p build
@@ -69,5 +75,15 @@ crossings: all
 	done
 	grep -h '^row' build/crossings/*.log
 
+# The search logic through the stock OpenROAD flow on sky130hd, into
+# build/flow/. Prints the figures of the flow bench.
+.PHONY: flow sar-reset
+flow:
+	tclsh benches/flow.tcl
+
+# reset test of the search logic in Icarus, as the sar_reset bench runs it
+sar-reset:
+	tclsh benches/sar_reset.tcl
+
 clean:
-	rm -rf build/logic build/stdcells.spice build/tousca_core.spice build/layout
+	rm -rf build/logic build/model build/flow build/sar_reset build/stdcells.spice build/tousca_core.spice build/layout
