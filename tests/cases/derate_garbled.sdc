@@ -1,0 +1,3 @@
+current_design tousca_sar
+set_timing_derate -early
+set_timing_derate -late 1.0500

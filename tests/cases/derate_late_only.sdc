@@ -1,0 +1,2 @@
+current_design tousca_sar
+set_timing_derate -late 1.0500

@@ -1,0 +1,5 @@
+current_design tousca_sar
+set_timing_derate -net_delay -late 1.0800
+set_timing_derate -net_delay -early 0.9700
+set_timing_derate -cell_delay -late 1.0600
+set_timing_derate -cell_delay -early 0.9500
