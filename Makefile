@@ -75,9 +75,34 @@ crossings: all
 	done
 	grep -h '^row' build/crossings/*.log
 
+# Records outside CI: transistor sweeps and model fits at the three corners,
+# the model over the whole transfer, gathered into doc/records.rst and the
+# data behind the datasheet's curves (build/records/data/).
+RECORD_CORNERS := tt,ss_cold,ff_hot
+
+records: all
+	mkdir -p build/records
+	signoff sim signoff/tousca.toml model --corner $(RECORD_CORNERS) --samples 0 \
+	  --out build/records/model > build/records/model.log 2>&1
+	for bench in transfer_sweep psr_sweep; do \
+	  signoff sim benches/records.toml $$bench --corner $(RECORD_CORNERS) --samples 0 \
+	    --out build/records/$$bench > build/records/$$bench.log 2>&1 || exit 1; \
+	done
+	signoff sim benches/records.toml calibration_wave --corner tt --samples 0 \
+	  --out build/records/calibration_wave > build/records/calibration_wave.log 2>&1
+	tclsh scripts/make_records.tcl build/records doc/records.rst
+
+# The datasheet's curves from the records, drawn by gnuplot, which is
+# installed from the distribution when it is missing.
+CURVES := doc/readout_transfer.png doc/gain_error.png doc/supply_rejection.png doc/calibration.png
+
+curves:
+	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	tclsh scripts/plot_curves.tcl build/records/data doc
+
 # The search logic through the stock OpenROAD flow on sky130hd, into
 # build/flow/. Prints the figures of the flow bench.
-.PHONY: flow sar-reset
+.PHONY: flow sar-reset records curves
 flow:
 	tclsh benches/flow.tcl
 

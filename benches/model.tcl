@@ -114,7 +114,7 @@ if {[catch {
         lappend parameters weight$bit=[expr {max($weight, 0.0)}]
     }
     set model [run_deck agreement [list @OSDI@ $osdi @ROOT@ $root @VDD@ $vdd \
-        @PARAMETERS@ [join $parameters " "]] {readout_0 readout_1 readout_2 readout_3}]
+        @POINTS@ {1e12 6.5meg 650k 162k} @PARAMETERS@ [join $parameters " "]] {readout_0 readout_1 readout_2 readout_3}]
     set agreement [model_fit::agreement $readouts [points $model readout]]
 
     set handle [open [file join $run_dir parameters.txt] w]

@@ -1,4 +1,4 @@
-TOUSCA channel model at the fit's four cell currents, code 32
+TOUSCA channel model over a list of cell currents, code 32
 
 .control
 pre_osdi @OSDI@
@@ -28,7 +28,7 @@ cdl_ce ce_dl sol 10n
 rct_ce ce_dl sol 10k
 
 .control
-set points = ( 1e12 6.5meg 650k 162k )
+set points = ( @POINTS@ )
 set index = 0
 foreach value $points
   alter rct_we resistance = $value

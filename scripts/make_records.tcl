@@ -1,0 +1,156 @@
+# Gathers the runs of `make records` into data files for the plots and into
+# doc/records.rst, and runs the model over the whole transfer range.
+#   tclsh scripts/make_records.tcl RECORDS_DIR DOC_FILE
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts records.tcl]
+source [file join $root scripts model_fit.tcl]
+
+lassign $argv records doc
+if {$records eq "" || $doc eq ""} {
+    puts stderr "usage: tclsh scripts/make_records.tcl RECORDS_DIR DOC_FILE"
+    exit 2
+}
+set records [file normalize $records]
+set data [file join $records data]
+file mkdir $data
+set corners {tt ss_cold ff_hot}
+set transfer_points {1e12 65meg 32.5meg 13meg 6.5meg 3.25meg 1.3meg 650k 325k 162k}
+
+proc indices {count} {
+    set list {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend list $index
+    }
+    return $list
+}
+
+proc run_log {bench corner} {
+    global records
+    records::read_file [file join $records $bench spec $bench $corner run.log]
+}
+
+# Runs the model over the transfer points with one corner's fitted parameters
+proc model_transfer {corner} {
+    global records root transfer_points
+    set fit [file join $records model spec model $corner]
+    set parameters [records::parameters [records::read_file [file join $fit parameters.txt]]]
+    set vdd [dict get $parameters vdd_fit]
+    set line {}
+    dict for {name value} $parameters {
+        lappend line $name=$value
+    }
+    set template [records::read_file [file join $root model agreement.sp]]
+    set deck [file join $records data model_transfer_$corner.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [string map [list @OSDI@ [file join $root build model tousca_channel.osdi] \
+        @ROOT@ $root @VDD@ $vdd @POINTS@ $transfer_points @PARAMETERS@ [join $line " "]] $template]
+    close $handle
+    set log [file rootname $deck].log
+    exec ngspice -b $deck >& $log
+    set figures [model_fit::read_figures [records::read_file $log]]
+    set indices [indices [llength $transfer_points]]
+    return [list \
+        [model_fit::require $figures [lmap index $indices {string cat cell_ $index}]] \
+        [model_fit::require $figures [lmap index $indices {string cat readout_ $index}]]]
+}
+
+set lines {}
+lappend lines "Records outside CI" "==================" ""
+lappend lines "This file is written by scripts/make_records.tcl from the runs of" \
+    "\`make records\` (build/records/). Do not edit it by hand." ""
+
+# transfer on transistors, against the model
+lappend lines "Transfer from 10 nA to 4 uA" "---------------------------" ""
+lappend lines "Each corner's transistors (the schematic blocks with the extracted mirror" \
+    "core, bench transfer_sweep at code 32) against the channel model with the" \
+    "parameters that the model bench fitted at the same corner. The gain error is" \
+    "the resistor current's change from zero over the cell current's. The model" \
+    "column is its readout change from zero against the transistors' at the same" \
+    "cell resistance, in percent." ""
+set worst_model 0.0
+foreach corner $corners {
+    set points [records::points [run_log transfer_sweep $corner]]
+    set rows [records::gain_errors $points]
+    lassign [model_transfer $corner] model_cells model_readouts
+    set transistor_readouts [lmap point $points {lindex $point 2}]
+    set data_rows {}
+    foreach row $rows index [lrange [indices [llength $points]] 1 end] {
+        set change [expr {[lindex $transistor_readouts $index] - [lindex $transistor_readouts 0]}]
+        set model_change [expr {[lindex $model_readouts $index] - [lindex $model_readouts 0]}]
+        set model_error [expr {100.0 * ($model_change / $change - 1.0)}]
+        if {abs($model_error) > abs($worst_model)} {
+            set worst_model $model_error
+        }
+        lappend data_rows [concat $row [list $model_error [expr {1e3 * $model_change}]]]
+    }
+    records::write_rows [file join $data transfer_$corner.dat] $data_rows
+    dict set transfer $corner $data_rows
+}
+lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Cell current (nA)"
+foreach corner $corners {
+    lappend lines "     - Gain error, $corner (%)"
+}
+foreach corner $corners {
+    lappend lines "     - Model, $corner (%)"
+}
+foreach index [indices [llength [dict get $transfer tt]]] {
+    lappend lines "   * - [format %.0f [lindex [dict get $transfer tt] $index 0]]"
+    foreach corner $corners {
+        lappend lines "     - [format %.3f [lindex [dict get $transfer $corner] $index 1]]"
+    }
+    foreach corner $corners {
+        lappend lines "     - [format %.3f [lindex [dict get $transfer $corner] $index 3]]"
+    }
+}
+lappend lines "" "The worst model error over the range is [format %.3f $worst_model]%." ""
+
+# supply rejection on transistors
+lappend lines "Supply rejection from 10 Hz to 1 MHz" "------------------------------------" ""
+lappend lines "A 20 mV tone on VDD at 1 uA (bench psr_sweep, small signal): the" \
+    "input-referred current and the cell potential at their largest over the" \
+    "sweep, and at 1 kHz and 100 kHz." ""
+lappend lines ".. list-table::" "   :header-rows: 1" "" \
+    "   * - Corner" "     - At 1 kHz (nA)" "     - Largest (nA), at (Hz)" \
+    "     - Cell at 100 kHz (mV)" "     - Largest cell (mV), at (Hz)"
+foreach corner $corners {
+    set points [records::points [run_log psr_sweep $corner]]
+    records::write_rows [file join $data psr_$corner.dat] $points
+    set largest {0 0 0}
+    set largest_cell {0 0 0}
+    foreach point $points {
+        lassign $point frequency current potential
+        if {abs($frequency - 1e3) < 1} { set at_1k $current }
+        if {abs($frequency - 1e5) < 100} { set at_100k $potential }
+        if {$current > [lindex $largest 1]} { set largest $point }
+        if {$potential > [lindex $largest_cell 2]} { set largest_cell $point }
+    }
+    lappend lines "   * - $corner" "     - [format %.3f $at_1k]" \
+        "     - [format %.1f [lindex $largest 1]], [format %.3g [lindex $largest 0]]" \
+        "     - [format %.4f $at_100k]" \
+        "     - [format %.4f [lindex $largest_cell 2]], [format %.3g [lindex $largest_cell 0]]"
+}
+lappend lines ""
+
+# calibration transient, decimated for the plot
+set wave [file join $records calibration_wave spec calibration_wave tt calibration.dat]
+set handle [open $wave]
+set out [open [file join $data calibration.dat] w]
+gets $handle header
+set count 0
+while {[gets $handle line] >= 0} {
+    if {$count % 20 == 0} {
+        puts $out $line
+    }
+    incr count
+}
+close $handle
+close $out
+if {$count == 0} {
+    error "empty calibration wave"
+}
+
+set handle [open $doc w]
+puts $handle [join $lines \n]
+close $handle
+puts "records: [file join $data], $doc"
