@@ -102,13 +102,17 @@ curves:
 
 # The search logic through the stock OpenROAD flow on sky130hd, into
 # build/flow/. Prints the figures of the flow bench.
-.PHONY: flow sar-reset records curves
+.PHONY: flow sar-bench sar-reset records curves
 flow:
 	tclsh benches/flow.tcl
+
+# search logic around the channel model, as the sar_bench bench runs it
+sar-bench: $(COSIM) build/model/tousca_channel.osdi
+	tclsh benches/sar_bench.tcl
 
 # reset test of the search logic in Icarus, as the sar_reset bench runs it
 sar-reset:
 	tclsh benches/sar_reset.tcl
 
 clean:
-	rm -rf build/logic build/model build/flow build/sar_reset build/stdcells.spice build/tousca_core.spice build/layout
+	rm -rf build/logic build/model build/flow build/sar_bench build/sar_reset build/stdcells.spice build/tousca_core.spice build/layout
