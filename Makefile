@@ -90,6 +90,7 @@ records: all
 	done
 	signoff sim benches/records.toml calibration_wave --corner tt --samples 0 \
 	  --out build/records/calibration_wave > build/records/calibration_wave.log 2>&1
+	tclsh scripts/calibration_sweep.tcl build/records
 	tclsh scripts/make_records.tcl build/records doc/records.rst
 
 # The datasheet's curves from the records, drawn by gnuplot, which is

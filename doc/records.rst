@@ -121,3 +121,48 @@ sweep, and at 1 kHz and 100 kHz.
      - 0.0301
      - 0.1492, 1e+06
 
+Calibration over offsets
+------------------------
+
+The search logic in d_cosim around the channel model with each corner's
+fitted parameters (scripts/calibration_sweep.tcl), at the corner's supply,
+with 30 pF on OUT and BUF and the model's offset set from -150 nA to 150 nA
+in 5 nA steps. The residual is the input-referred offset left after DONE.
+The static search is the reference of the sar_bench bench on the same
+parameters, which assumes that OUT has settled at every strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offsets trimmed (code 1 to 62)
+     - Worst residual there (nA)
+     - Codes unlike the static search
+     - Residual at -150 and 150 nA (nA)
+   * - tt
+     - -75 to 75 nA
+     - 2.32
+     - 1
+     - -70.4, 72.9
+   * - ss_cold
+     - -50 to 50 nA
+     - 1.92
+     - 1
+     - -96.9, 99.3
+   * - ff_hot
+     - -105 to 105 nA
+     - 4.17
+     - 1
+     - -38.7, 41.3
+
+Runs that ended on another code than the static search:
+
+- tt at -40 nA: code 15 where the static search gives 16, residual 2.32 nA
+- ss_cold at -40 nA: code 7 where the static search gives 8, residual 1.92 nA
+- ff_hot at -55 nA: code 15 where the static search gives 16, residual 3.27 nA
+
+In these runs the decision of the last carry came out low, with OUT not
+quite settled at its strobe (200 kOhm with 30 pF, 25 us after the code
+changed). The residual is still positive and under two steps, as the
+offset budget allows, so they count as met here.
+

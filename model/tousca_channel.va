@@ -50,7 +50,7 @@ module tousca_channel(vdd, vss, en, clk, vref_we, vref_re, we, re, ce, out, buf_
 
   real supply, half, en_on, fast_on, cmp_on, clk_high;
   real bit0, bit1, bit2, bit3, bit4, bit5, trim_current;
-  real target, sink, pass_free, pass, cell_current, readout, decision;
+  real target, sink, pass_free, pass, cell_current, coupling, readout, decision;
 
   analog function real level;
     input x, width;
@@ -104,9 +104,10 @@ module tousca_channel(vdd, vss, en, clk, vref_we, vref_re, we, re, ce, out, buf_
     I(vdd, we) <+ en_on * pass;
     I(we, vss) <+ en_on * sink;
 
-    // supply coupling to the cell, small signal
-    I(vss, we) <+ en_on * (potential_g * (supply - vdd_fit) + potential_c * ddt(supply))
-                  / (r_we + 1.0 / g_loop);
+    // Supply coupling to the cell, small signal. It leaves the WE loop as
+    // current beside MP_PASS, so the copy carries it too.
+    coupling = (potential_g * (supply - vdd_fit) + potential_c * ddt(supply)) / (r_we + 1.0 / g_loop);
+    I(vss, we) <+ en_on * coupling;
 
     // CE loop: the control amplifier sinks what the cell carries
     I(ce, vss) <+ en_on * g_loop * (V(re, vss) - V(vref_re, vss));
@@ -115,8 +116,8 @@ module tousca_channel(vdd, vss, en, clk, vref_we, vref_re, we, re, ce, out, buf_
     // readout: buffer, resistor, mirror and trim at OUT
     I(buf_out, vss) <+ en_on * g_loop * (V(buf_out, vss) - V(vref_we, vss));
     I(buf_out, out) <+ V(buf_out, out) / r_out;
-    readout = gain * (cell_current + offset + supply_g * (supply - vdd_fit) + supply_c * ddt(supply))
-              - trim_current;
+    readout = gain * (cell_current + coupling + offset + supply_g * (supply - vdd_fit)
+                      + supply_c * ddt(supply)) - trim_current;
     I(out, vss) <+ en_on * readout;
 
     // strobed comparator: the master tracks while CLK is low, the slave

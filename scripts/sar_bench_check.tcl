@@ -61,8 +61,8 @@ proc sar_check::trim_current {weights code} {
 
 # BUF - OUT at rest for a code. The model's leaks (g_leak) are kept in: the WE
 # loop's output current includes the leak at WE, which the mirror copies, and
-# OUT leaks through the resistor too. At 1 nS they add about 2.6 nA at 1.3 V,
-# one LSB, and leaving them out would move every code boundary by one.
+# OUT leaks through the resistor too. At 1 nS they would add about 2.6 nA at
+# 1.3 V, one LSB, and move every code boundary by one.
 proc sar_check::readout {parameters code} {
     dict with parameters {}
     set sink [expr {$gain * ($offset + $g_leak * $v_we) + $extra - [trim_current $weights $code]}]
