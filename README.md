@@ -26,6 +26,10 @@ conducting at zero cell current, and the trim DAC cancels that pedestal at OUT.
  OUT, BUF --[comparator]--> CMP --> [tousca_sar] --> TRIM[5:0], FAST, CMP_EN, DONE
 ```
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the channel's
+electrical characteristics over the corners, the calibration sequence, the
+application circuit, its curves and the model's parameters.
+
 ## Results
 
 The mirror core is drawn, and every bench simulates its extracted netlist
@@ -68,12 +72,21 @@ fixed seeds.
 | fast_end_potential | Cell potential error when FAST falls (project row) | within ±12 mV | -0.09 mV | ss_cold | extracted core | met |
 | fast_end_potential_mismatch | The same, 10 samples a corner (project row) | within ±12 mV | 1.30 mV | ff_hot, sample 1 | extracted core | met |
 | keep_alive_current | I_K at rest (project row) | 250 nA at least | 264 nA | ss_cold | extracted core | met |
-| standby_current | Supply current with EN low, from a transient (project row) | 1 uA at most | 90.2 nA | ff_hot | extracted core | met |
-| standby_current_mismatch | The same, 10 samples a corner (project row) | 1 uA at most | 103 nA | ff_hot, sample 4 | extracted core | met |
+| standby_current | Supply current with EN low, from a transient (project row) | 1 uA at most | 45.4 nA | ff_hot | extracted core | met |
+| standby_current_mismatch | The same, 10 samples a corner (project row) | 1 uA at most | 49.2 nA | ff_hot, sample 2 | extracted core | met |
 | standby_cmp_level | CMP with EN low (project row) | 0.18 V at most | 1.1 uV | ff_hot | extracted core | met |
+| model_agreement | Model against transistors, readout change from zero at 1 uA | within ±1% | -0.045% | ss_cold | model, fitted to the blocks with the extracted core | met |
+| trim_dac_dnl | Worst trim DAC step from the model's fitted bit weights (project row) | within ±0.75 LSB | 0.42 LSB | ss_cold | model fit | met |
+| logic_bench_failures | Search logic around the model, failed cases | 0 | 0 | one run | logic and model | met |
+| logic_bench_cases | Cases run | 130 at least | 164 | one run | logic and model | met |
+| logic_reset_unknowns | Unknown output bits after reset, Icarus | 0 | 0 | one run | logic | met |
+| logic_reset_samples | Output bits sampled | 100 at least | 14040 | one run | logic | met |
+| flow_route_violations | Stock OpenROAD flow, violations after routing | 0 | 0 | one run | routed logic | met |
+| flow_derate | Derate applied by the flow's timing | 5% at least | 5% | one run | routed logic | met |
+| flow_setup_slack_slow, _fast | Worst setup slack | 0 ns at least | 20.16, 20.03 ns | slow, fast | routed logic | met |
+| flow_hold_slack_slow, _fast | Worst hold slack | 0 ns at least | 0.53, 0.13 ns | slow, fast | routed logic | met |
 
-The model, the logic bench, the reset test and the flow rows have no bench yet
-and stand on the pending list. The channel bench also prints the trim code it
+The channel bench also prints the trim code it
 settled on and the WE current's distance from its final value at the first trial:
 0.25 nA at ff_hot, 0.38 nA at tt and 0.89 nA at ss_cold, inside the 1 nA that the
 offset budget carries for it.
@@ -90,9 +103,10 @@ CI prints on every run.
 
 ## Setup and test
 
-The machine needs ngspice 45 (with `vlnggen`), Verilator, xschem, Magic,
-tclsh with tcllib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. `signoff` is a tool the project needs and does not
+The machine needs ngspice 45 (with `vlnggen`), Verilator, OpenVAF, Icarus
+Verilog, xschem, Magic, Yosys and OpenROAD with the stock flow under
+`$FLOW_HOME`, tclsh with tcllib, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. `signoff` is a tool the project needs and does not
 contain. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -101,9 +115,10 @@ make
 bash .ci/run
 ```
 
-`make` builds the search logic for d_cosim, netlists the xschem drawing of the
-channel, writes the mirror core's GDS from its Magic script and copies the two
-standard cells the benches use out of the PDK. The second command is the whole
+`make` builds the search logic for d_cosim, compiles the channel model with
+OpenVAF, netlists the xschem drawing of the channel, writes the mirror core's
+GDS from its Magic script and copies the two standard cells the benches use
+out of the PDK. The second command is the whole
 CI run: tools, build, the tcltest suite and
 `signoff run` on each configuration in `signoff/`, then the pending list. It
 ends with a line `N passed, N failed`.
@@ -113,6 +128,15 @@ To run one bench at one corner while working:
 ```
 signoff sim signoff/tousca.toml channel --corner tt
 ```
+
+Longer runs are make targets, outside CI:
+
+| Target | What it runs |
+|---|---|
+| `make records` | model fits, transistor sweeps of transfer and supply rejection, and the calibration transient at the three corners, the model over 10 nA to 4 uA and calibration over offsets across the trim range, gathered into doc/records.rst |
+| `make curves` | the datasheet's PNG curves from those records, with gnuplot (installed from Debian when missing) |
+| `make crossings` | every transistor bench at the crossing corners, recorded in doc/crossings.rst |
+| `make flow`, `make sar-bench`, `make sar-reset` | the logic's benches as CI runs them |
 
 ## Ports
 
@@ -128,8 +152,8 @@ signoff sim signoff/tousca.toml channel --corner tt
 | BUF | analog out | 1.3 V | far end of the resistor, 30 pF load at most |
 | TRIM[5:0], DONE | out | CMOS | trim code and calibration done, from the logic |
 
-The search logic needs EN low at a valid supply to reset, because it has no
-power-on reset of its own. A channel run ramps VDD with EN low and then enables
+The search logic needs EN low at a valid supply, for at least one falling CLK
+edge, to reset, because it has no power-on reset of its own. A channel run ramps VDD with EN low and then enables
 (rows ramp_offset_trimmed and ramp_calibration_time).
 
 ## Calibration
@@ -173,11 +197,14 @@ The picture is drawn from the built GDS by `make doc/tousca_mirror_core.png`
 |---|---|
 | circuits/ | one SPICE subcircuit per block, the xschem drawing `tousca_core.sch` with a symbol per block, and `tousca_top.spice` |
 | layout/ | the Magic script of the mirror core |
-| logic/ | `tousca_sar.sv` and its d_cosim wrapper |
-| benches/ | one ngspice deck per bench, the cell model, and the crossing corners |
+| logic/ | `tousca_sar.sv`, its d_cosim wrapper and the Icarus reset testbench |
+| model/ | the channel's Verilog-A model and the block decks that its fit runs |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the search logic |
+| benches/ | one ngspice deck per bench, the Tcl command benches (model, sar_bench, sar_reset, flow), the cell model, the crossing corners and the record decks |
 | signoff/ | `tousca.toml` for the channel, `tousca_mirror_core.toml` for the drawn core, the copied limits and `pending` |
-| scripts/, tests/ | the standard-cell extraction script with its tcltest file, the layout picture script, test inputs and the planted faults (the cascode amplifier's inputs swapped, and one MP_COPY finger drawn as MP_PASS) |
-| doc/ | `design_review.rst`, the crossing corners, the core's floor plan, the layout picture and short notes on design failures met on the way |
+| scripts/ | Tcl that reads logs and reports (model fit, search logic, reset test, flow, records), the record and curve scripts, the standard-cell extraction and the layout picture script |
+| tests/ | a tcltest file per script, test inputs, and the planted faults: the cascode amplifier's inputs swapped, one trim DAC bit a finger short, one MP_COPY finger drawn as MP_PASS, and the trim code left out of the search logic's reset |
+| doc/ | the datasheet with its curves, `design_review.rst`, the records, the crossing corners, the core's floor plan, the layout picture and short notes on design failures met on the way |
 
 `tousca_core.sch` holds the eight blocks (the mirror core apart from the cascode
 amplifier, keep-alive sink and bias of `tousca_mirror`), the readout resistor,

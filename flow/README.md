@@ -54,7 +54,8 @@ The procedures that read them are in `scripts/flow_report.tcl`, tested by
 `tests/flow_report.test`. A missing report or an unreadable line stops the
 bench with an error.
 
-The last run gave these figures:
+The CI run (`bash .ci/run` on a clean clone) gave these figures, the same as
+the runs of `make flow` before it:
 
 | Figure | Value |
 |---|---|

@@ -1,0 +1,227 @@
+# TOUSCA potentiostat and readout channel
+
+TOUSCA holds a three-electrode electrochemical cell at 650 mV, working
+electrode above reference, and returns the working-electrode current as a
+voltage: BUF - OUT grows by 200 mV for each microamp into the cell, from 10 nA
+to 4 uA. It runs from a 1.7 V to 1.9 V supply shared with a microcontroller,
+draws 71.5 uA at 4 uA and 45 nA or less with EN low, and trims its own
+zero-current offset at power-up in 0.81 ms. It is built in SKY130 with 1.8 V
+devices only.
+
+The working electrode (WE) is fed from VDD by the PMOS pass device MP_PASS at
+1.3 V, and the control amplifier drives the counter electrode (CE) so that the
+reference electrode (RE) sits at 0.65 V. A matched PMOS copy of MP_PASS, with
+its drain held at the WE voltage by a regulated cascode, sends the same current
+through an NMOS mirror into a 200 kOhm resistor from the 1.3 V buffer. At
+power-up a successive-approximation search sets a 6-bit trim DAC at OUT so that
+the readout is zero with the cell idle.
+
+```
+ VREF_RE --[ctrl_amp]--> CE ~~ cell ~~ RE (sensed)          WE-CE short while EN is low
+ VREF_WE --[we_amp]--> GATE --+--> MP_PASS  VDD -> WE ~~ cell    (I_K sink at WE)
+                              +--> MP_COPY  VDD -> MP_CAS -> NMOS LV-cascode mirror --> OUT
+                        [cascode amp: copy drain = WE] --> gate of MP_CAS
+ VREF_WE --[buffer]--> BUF --[200k res_high_po]--> OUT <--[trim DAC + pedestal cancel]
+ OUT, BUF --[comparator]--> CMP --> [tousca_sar] --> TRIM[5:0], FAST, CMP_EN, DONE
+```
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | shared with the microcontroller |
+| EN | in | CMOS | low powers the channel down and shorts WE to CE; the rising edge starts calibration |
+| CLK | in | CMOS, 100 kHz | comparator strobe and search clock |
+| VREF_WE | in | 1.3 V | gates only |
+| VREF_RE | in | 0.65 V | gates only |
+| WE, RE, CE | analog | 0 to VDD | cell electrodes |
+| OUT | analog out | 0.33 to 1.3 V | readout node, 30 pF at most |
+| BUF | analog out | 1.3 V | far end of the readout resistor, 30 pF at most |
+| TRIM[5:0], DONE | out | CMOS | trim code and calibration done |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.7 | 1.8 | 1.9 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 100 | | kHz |
+| VREF_WE, source resistance 10 kOhm or less | | 1.3 | | V |
+| VREF_RE, source resistance 10 kOhm or less | | 0.65 | | V |
+| Cell current into WE | 0 | | 4 | uA |
+| Load on OUT and on BUF | | | 30 | pF |
+
+The cell model behind every figure is a Randles cell with 1 kOhm solution
+resistance and a 10 nF double layer at each electrode, 10 kOhm charge transfer
+at CE and 162 kOhm (4 uA), 650 kOhm (1 uA), 6.5 MOhm (100 nA) or open at WE.
+
+## Electrical characteristics
+
+Min and max are over the three sign-off corners: tt (typical, 1.8 V, 27 C),
+ss_cold (slow, 1.7 V, -40 C, high resistors and capacitors) and ff_hot (fast,
+1.9 V, 85 C, low). Typ is tt. Rows marked mismatch give the spread over
+signoff's fixed-seed mismatch samples at those corners. Every figure comes
+from one CI run (`bash .ci/run` on a clean clone, `signoff run
+signoff/tousca.toml`). In that run the mirror core is its extracted layout
+(capacitance only) inside the whole channel and every other block is its
+schematic with estimated wire loads. Model rows come from the model bench of
+the same run.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Readout gain (BUF - OUT over cell current) | R at the corner times copy gain | 177.9 | 198.8 | 216.4 | mV/uA | model fit |
+| Copy gain error | 100 nA to 4 uA, against zero | -0.32 | -0.25 | -0.24 | % | extracted core |
+| Copy gain error, mismatch | 100 nA, 3 sigma of 20 samples at tt | -2.41 | | 1.64 | % | extracted core |
+| Gain error after calibration | whole channel, 100 nA to 4 uA | -0.31 | -0.24 | -0.23 | % | extracted core |
+| Cell potential error V(WE)-V(RE)-650 mV | open to 4 uA, untrimmed | -0.012 | 0.014 | 0.077 | mV | extracted core |
+| Cell potential error, mismatch | 1 uA, mean and 3 sigma of 30 samples | -2.12 | | 2.22 | mV | extracted core |
+| Offset before calibration | input-referred, code 32 | -8.67 | -8.67 | -7.36 | nA | extracted core |
+| Offset before calibration, mismatch | 10 samples at tt | -16.1 | | 0.72 | nA | extracted core |
+| Offset after calibration | input-referred | 0.19 | 1.27 | 2.28 | nA | extracted core |
+| Offset after calibration, mismatch | 10 samples at tt | -11.7 | | 9.6 | nA | extracted core |
+| Calibration time | DONE and OUT within 1 mV, from EN | | 0.81 | 0.81 | ms | extracted core |
+| Supply tone, input-referred | 20 mV at 1 kHz on VDD, 1 uA | 0.092 | 0.17 | 0.19 | nA peak | extracted core |
+| Supply tone on the cell | 20 mV at 100 kHz on VDD, 1 uA | 0.022 | 0.027 | 0.030 | mV peak | extracted core |
+| Supply current | 4 uA, calibrated | | 71.5 | | uA | extracted core |
+| Supply current with EN low | from a transient | 0.19 | 0.40 | 45.4 | nA | extracted core |
+| Supply current with EN low, mismatch | 10 samples a corner | 0.19 | | 49.2 | nA | extracted core |
+| Input-referred noise | 1 uA, 1 Hz to 1 kHz, .noise estimate | 215 | 225 | 238 | pA rms | extracted core |
+| CE loop phase margin | open to 4 uA | 64.9 | | 108.8 | deg | extracted core |
+| WE loop phase margin | open to 4 uA | 57.4 | | 104.7 | deg | extracted core |
+| Regulated cascode phase margin | open to 4 uA | 74.1 | | 86.2 | deg | extracted core |
+| Buffer phase margin | open to 4 uA | 57.7 | | 75.9 | deg | extracted core |
+| Bias start-up | to 1%, after a 1 us or 1 ms supply ramp | | 0.88 | 1.17 | us | extracted core |
+| Keep-alive sink I_K at rest | after calibration | 264 | 389 | 540 | nA | extracted core |
+| MP_PASS peak from EN to DONE | open WE | 24.3 | 28.1 | 30.5 | uA | extracted core |
+| Trim step (LSB) | average of 63 steps, at OUT | 1.64 | 2.48 | 3.48 | nA | model fit |
+| Trim range | code 0 to 63, current at OUT | -52.9 to 50.6 | -79.4 to 76.9 | -111.0 to 108.4 | nA | model fit |
+| Trim DAC worst step | against the average step | -0.27 | 0.02 | 0.42 | LSB | model fit |
+| Comparator trip, BUF - OUT | 100 kHz strobe, OUT through 200 kOhm | -0.14 | -0.14 | 0.09 | mV | model fit |
+| Model against transistors | readout change from zero at 1 uA | -0.045 | -0.017 | 0.003 | % | model bench |
+
+The noise figure is an estimate from `.noise` on the channel held after
+calibration, because ngspice has no periodic noise analysis and its devices
+make no noise in a transient. The 1 kHz supply tone is the largest at
+ss_cold, and the supply current is specified at typical conditions only.
+
+## Calibration
+
+Calibration runs once after each rising edge of EN, with the cell at zero
+current. EN must be held low until VDD has reached 1.7 V, and for at least one
+falling CLK edge, because the search logic has no power-on reset of its own.
+
+| Step | Clocks after EN | Time at 100 kHz |
+|---|---|---|
+| FAST high: I_K at about 2 uA, MP_PASS clamped at 21 to 30 uA, the double layers charge | 0 to 50 | 0 to 0.5 ms |
+| Quiet settle at code 32, CMP_EN high | 50 to 66 | 0.5 to 0.66 ms |
+| Six decisions, bit 5 first, three clocks each | 66 to 81 | 0.66 to 0.81 ms |
+| DONE high, CMP_EN low, comparator latch cleared | 81 | 0.81 ms |
+
+The comparator strobes on the rising CLK edge and the logic reads its decision
+on the falling edge. A bit is kept while OUT is below BUF, so the search ends
+within one step below the null (the residual after calibration is positive
+at every corner). The search can trim input-referred offsets over the trim
+range above, about three times the largest pre-trim offset of the mismatch
+run (-16.1 nA at tt). A new calibration needs EN to fall and rise again.
+
+![Calibration at open WE, then 100 nA, 1 uA and 4 uA, at tt](calibration.png)
+
+The transient is the channel bench's run at tt (record `calibration_wave`,
+schematic blocks with the extracted core). The readout carries most of the keep-alive
+sink's boost (about 1.7 uA) while FAST is high, then settles to zero as the code is found, and
+steps to 20, 200 and 800 mV as the cell is switched to 100 nA, 1 uA and 4 uA.
+
+## Application circuit
+
+| Connection | Part |
+|---|---|
+| WE, RE, CE | the cell's working, reference and counter electrodes, short leads |
+| VREF_WE, VREF_RE | 1.3 V and 0.65 V from a reference divider or DAC, 10 kOhm source resistance or less |
+| VDD | the microcontroller's 1.8 V rail |
+| CLK | 100 kHz from the microcontroller, any edge rate |
+| EN | a microcontroller output, held low from power-up until VDD is valid |
+| OUT, BUF | the differential input of the system's ADC, 30 pF each at most |
+
+Read the cell current as (V(BUF) - V(OUT)) divided by 200 mV/uA, or by the
+gain of the table for the corner at hand. The readout's zero is set by the
+calibration, so no separate zero measurement is needed unless the offset must
+be tracked over temperature after power-up. With EN low the channel draws
+nanoamps and WE and CE are shorted together, which keeps the double layer
+empty between measurements.
+
+## Curves
+
+![Readout change against cell current, channel model at each corner](readout_transfer.png)
+
+The readout change from zero from the channel model fitted at each corner
+(record `make records`). Over 10 nA to 4 uA the model stays within 0.08% of
+the transistors at every corner (doc/records.rst).
+
+![Copy gain error against cell current at three corners](gain_error.png)
+
+The copy gain error on the transistors at code 32 (record `transfer_sweep`,
+schematic blocks with the extracted core).
+
+![Input-referred current from 20 mV on VDD at 1 uA](supply_rejection.png)
+
+The input-referred current from a 20 mV supply tone at 1 uA (record
+`psr_sweep`, small signal, schematic blocks with the extracted core). Below
+1 kHz it is under 0.2 nA. It peaks between 250 kHz and 400 kHz at about 100 nA,
+far above the band of the cell's signals, so a supply with switching noise
+there needs filtering before the ADC.
+
+![The drawn mirror core](tousca_mirror_core.png)
+
+The mirror core as drawn in Magic, 116.8 um by 72.0 um.
+
+## Model
+
+model/tousca_channel.va describes the channel for system simulation. It holds
+WE at VREF_WE plus the fitted potential error, holds RE at VREF_RE through
+CE, copies the cell current with the fitted gain into the readout resistor,
+and carries the pre-trim offset, each trim bit's weight, the supply coupling
+to the readout and to the cell, and the comparator's trip point with its
+strobe. It is compiled by `make` with OpenVAF into
+build/model/tousca_channel.osdi and instantiated as
+
+```
+.control
+pre_osdi build/model/tousca_channel.osdi
+.endc
+nchannel vdd 0 en clk vref_we vref_re we re ce out buf cmp cmp_en fast t5 t4 t3 t2 t1 t0 channel
+.model channel tousca_channel gain=0.99736 r_out=199299 offset=-8.66e-9
+```
+
+The model bench (`signoff sim signoff/tousca.toml model --corner tt`) fits the
+parameters at a corner and prints them. From the CI run:
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| gain | 0.99733 | 0.99716 | 0.99736 | |
+| r_out | 199.3 | 217.1 | 178.4 | kOhm |
+| offset | -8.66 | -8.60 | -7.37 | nA |
+| error (cell potential at zero current) | 0.019 | -0.002 | 0.076 | mV |
+| weight0 to weight5 | 2.48, 4.96, 9.92, 19.8, 39.7, 79.4 | 1.50, 3.16, 6.47, 13.1, 26.4, 52.9 | 3.71, 7.16, 14.1, 27.9, 55.6, 111 | nA |
+| cmp_offset | -0.141 | -0.047 | 0.094 | mV |
+
+The loops of the model are ideal and have no limit while FAST is low, and the
+model has no noise and no supply current. It is fitted at code 32 and at zero
+to 4 uA, and it does not cover a cell that pulls WE outside the rails.
+
+## Search logic
+
+logic/tousca_sar.sv is checked by three benches in the CI run.
+
+| Check | Result |
+|---|---|
+| sar_bench: the logic in d_cosim around the channel model, 164 cases (every code boundary from both sides, the range ends and beyond, comparator offsets and gains, EN dropped and raised in every phase), code, DONE, FAST, CMP_EN and TRIM checked | 0 failures |
+| sar_reset: Icarus from unknown and from random register states, every output bit sampled on 260 clocks | 0 unknown of 14040 sampled bits |
+| flow: the stock OpenROAD flow on sky130hd, 180 cells, 22 flip-flops | 0 route violations; setup slack 20.2 ns (slow) and 20.0 ns (fast); hold slack 0.53 ns (slow) and 0.13 ns (fast), with a 5% derate |
+
+## Pending
+
+The second-order delta-sigma modulator resolving 1 nA is later work and is
+not part of this channel. Every binding row of the specification is met in the
+CI run. The crossing corners (fast and hot at low supply, and the passives
+against the transistors) were run outside CI before the latest changes and
+are recorded in doc/crossings.rst.
