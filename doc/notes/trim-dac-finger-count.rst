@@ -4,9 +4,9 @@ Trim DAC steps and the finger count
 The model bench fits each trim bit's weight from single-bit runs on the
 transistors. Per unit finger the bits do not weigh the same: at ss_cold bit 0
 (one finger) gave 1.50 nA and bit 5 (32 fingers) 1.654 nA a finger, and at
-ff_hot it ran the other way (3.71 against 3.47 nA). The kit's model sets a
-multi-finger device's current by its finger count, so a lone finger is not a
-32nd of a 32-finger device. The error adds up at the major carry (code 31 to
+ff_hot it ran the other way (3.71 against 3.47 nA). Each bit is one
+instance with nf fingers, and the kit's model does not give it exactly nf times
+the current of one finger. The error adds up at the major carry (code 31 to
 32), where the worst step came out 0.42 LSB large at ss_cold and 0.27 LSB
 short at ff_hot, in the CI run.
 
