@@ -32,9 +32,10 @@ same benches and limits (corners in ``benches/crossings.toml``):
 Results
 -------
 
-The figures below come from one run of ``make crossings`` (10.5 minutes on
-8 cores) with the mirror core drawn and its extracted netlist in every bench,
-the other blocks as schematics. It ran the benches potential, copy, loops,
+The figures below come from one run of ``make crossings`` (about 16 minutes on
+8 cores), made after the comparator's strobe driver was lengthened, with the
+mirror core drawn and its extracted netlist in every bench and the other blocks
+as schematics. It ran the benches potential, copy, loops,
 startup, psr, standby, channel and channel_ramp, each with its mismatch
 samples (10 a corner for the channel and standby rows, 20 for copy gain, 30
 for the potential error). Each figure is the worst over the three crossing
@@ -120,11 +121,11 @@ corners.
      - ss_passives_low
      - met
    * - standby_current
-     - 90.2 nA
+     - 45.4 nA
      - ff_passives_high
      - met
    * - standby_current_mismatch
-     - 103 nA
+     - 49.2 nA
      - ff_passives_high
      - met
    * - standby_cmp_level

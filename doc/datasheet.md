@@ -223,5 +223,6 @@ logic/tousca_sar.sv is checked by three benches in the CI run.
 The second-order delta-sigma modulator resolving 1 nA is later work and is
 not part of this channel. Every binding row of the specification is met in the
 CI run. The crossing corners (fast and hot at low supply, and the passives
-against the transistors) were run outside CI before the latest changes and
-are recorded in doc/crossings.rst.
+against the transistors) were run outside CI with `make crossings`, and every
+row was met there (doc/crossings.rst). Noise, supply current and the model
+were not run at the crossings.
