@@ -4,7 +4,8 @@ TOUSCA holds a three-electrode electrochemical cell at 650 mV, working
 electrode above reference, and returns the working-electrode current as a
 voltage: BUF - OUT grows by 200 mV for each microamp into the cell, from 10 nA
 to 4 uA. It runs from a 1.7 V to 1.9 V supply shared with a microcontroller,
-draws 71.5 uA at 4 uA and 45 nA or less with EN low, and trims its own
+draws 71.5 uA at 4 uA and under 50 nA with EN low (every corner and
+mismatch sample), and trims its own
 zero-current offset at power-up in 0.81 ms. It is built in SKY130 with 1.8 V
 devices only.
 
@@ -112,7 +113,7 @@ falling CLK edge, because the search logic has no power-on reset of its own.
 
 | Step | Clocks after EN | Time at 100 kHz |
 |---|---|---|
-| FAST high: I_K at about 2 uA, MP_PASS clamped at 21 to 30 uA, the double layers charge | 0 to 50 | 0 to 0.5 ms |
+| FAST high: I_K at about 2 uA, MP_PASS clamped at 22 to 31 uA (20 to 32 uA over mismatch samples), the double layers charge | 0 to 50 | 0 to 0.5 ms |
 | Quiet settle at code 32, CMP_EN high | 50 to 66 | 0.5 to 0.66 ms |
 | Six decisions, bit 5 first, three clocks each | 66 to 81 | 0.66 to 0.81 ms |
 | DONE high, CMP_EN low, comparator latch cleared | 81 | 0.81 ms |
