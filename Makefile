@@ -48,7 +48,7 @@ build/stdcells.spice: $(STDCELL_SPICE) scripts/extract_cells.tcl
 # HOME at all, so it gets the same stand-in as xschem.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	mkdir -p build/layout $(XSCHEM_HOME)
 	rm -f $@
 	HOME=$(XSCHEM_HOME) PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< \

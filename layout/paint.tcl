@@ -1,0 +1,160 @@
+# Painting procedures shared by the leaf scripts in layout/ (sourced, never run alone)
+
+# Every script draws in um on Magic's internal grid. Devices come from the kit's
+# generators one finger per cell, so that fingers of two devices can alternate.
+
+# helpers
+
+proc q {v} {
+    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [q $x0] [q $y0] [q $x1] [q $y1]
+    paint $layer
+}
+
+# Metal2 bus over metal1 strip: the via spans y0..y1 on the strip at x.
+proc via1_strip {x y0 y1} {
+    rect m1 [expr {$x - 0.18}] $y0 [expr {$x + 0.18}] $y1
+    rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+# A via filling the overlap of a bus and a strap, 0.1 inside both.
+proc via_fill {layer x0 y0 x1 y1} {
+    rect $layer [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+}
+
+# The generator centres each cell on its origin; with gate contacts at both
+# ends, the channel is centred too. The first cell of a kind is probed once
+# for its bounding box, so that each finger can be placed by its centre.
+set park 400.0
+proc place {name gen cx cy params} {
+    global park bbox
+    box values [q $park] [q $park] [q $park] [q $park]
+    magic::gencell sky130::$gen $name {*}$params
+    set cell [instance list celldef $name]
+    if {![info exists bbox($cell)]} {
+        box values [q $park] [q [expr {$park + 100}]] [q $park] [q [expr {$park + 100}]]
+        set probe [getcell $cell child 0 0 parent [q $park] [q [expr {$park + 100}]]]
+        select cell $probe
+        set b [box values]
+        set bbox($cell) [list [expr {[lindex $b 0] - $park}] \
+                             [expr {[lindex $b 1] - $park - 100}]]
+        delete
+    }
+    select cell $name
+    move to [q [expr {$cx + [lindex $bbox($cell) 0]}]] \
+            [q [expr {$cy + [lindex $bbox($cell) 1]}]]
+    select clear
+}
+
+# Distances from a finger's centre, as the kit's generator draws them.
+#   strip: centre of the source/drain metal1 strip, l/2 + 0.145 out
+#   gate:  metal1 over the poly contact, w/2 + (0.205..0.435) for PMOS,
+#          w/2 + (0.16..0.39) for NMOS
+proc gate_rows {pol w} {
+    if {$pol eq "p"} {
+        return [list [expr {$w / 2.0 + 0.205}] [expr {$w / 2.0 + 0.435}]]
+    }
+    return [list [expr {$w / 2.0 + 0.16}] [expr {$w / 2.0 + 0.39}]]
+}
+
+# One row of a common-centroid group.
+#   pattern: letters per column, D for a dummy
+#   nets:    letter -> {source drain}
+#   buses:   net -> {y0 y1} about the row centre
+#   ring:    {xleft xright} of the ring's centre line, for the dummy ties
+#   gstrap:  x where the gate stub ends (left edge of the gate strap)
+# Columns in the left half have their source on the left strip, the right
+# half on the right strip, so that every row is symmetric about its middle.
+proc cc_row {tag gen pol w l pitch x0 y pattern nets buses ring gstrap} {
+    set n [llength $pattern]
+    set so [expr {$l / 2.0 + 0.145}]
+    lassign [gate_rows $pol $w] gy0 gy1
+    set gc [expr {($gy0 + $gy1) / 2.0}]
+    set vh [expr {min(0.6, $l / 2.0 - 0.2)}]
+    set firstg ""
+    set lastg 0
+    for {set c 0} {$c < $n} {incr c} {
+        set x [expr {$x0 + $c * $pitch}]
+        set letter [lindex $pattern $c]
+        if {$letter eq "D"} {
+            place ${tag}_c${c}_dummy $gen $x $y \
+                [list w $w l $l nf 1 guard 0 topc 1 botc 1]
+            # gate and both strips joined at the bottom, outer strip to the ring
+            set ya [expr {$y - $gy1}]
+            set yb [expr {$y - $w / 2.0 + 0.1}]
+            rect m1 [expr {$x - $so - 0.115}] $ya [expr {$x - $l / 2.0 + 0.1}] $yb
+            rect m1 [expr {$x + $l / 2.0 - 0.1}] $ya [expr {$x + $so + 0.115}] $yb
+            if {$c == 0} {
+                rect m1 [expr {[lindex $ring 0] - 0.115}] [expr {$y - 0.3}] \
+                    [expr {$x - $so + 0.115}] [expr {$y + 0.3}]
+            } else {
+                rect m1 [expr {$x + $so - 0.115}] [expr {$y - 0.3}] \
+                    [expr {[lindex $ring 1] + 0.115}] [expr {$y + 0.3}]
+            }
+            continue
+        }
+        place ${tag}_c${c}_$letter $gen $x $y \
+            [list w $w l $l nf 1 guard 0 topc 1 botc 1]
+        if {$firstg eq ""} {set firstg $x}
+        set lastg $x
+        lassign [dict get $nets $letter] snet dnet
+        if {$c < $n / 2} {
+            set xs [expr {$x - $so}]; set xd [expr {$x + $so}]
+        } else {
+            set xs [expr {$x + $so}]; set xd [expr {$x - $so}]
+        }
+        lassign [dict get $buses $snet] b0 b1
+        via1_strip $xs [expr {$y + $b0 + 0.1}] [expr {$y + $b1 - 0.1}]
+        lassign [dict get $buses $dnet] b0 b1
+        via1_strip $xd [expr {$y + $b0 + 0.1}] [expr {$y + $b1 - 0.1}]
+    }
+    # gate bar over the top poly contacts of the active fingers, taken up
+    # at the first of them; the stub passes over the dummy
+    rect m1 [expr {$firstg - $l / 2.0 + 0.02}] [expr {$y + $gy0}] \
+        [expr {$lastg + $l / 2.0 - 0.02}] [expr {$y + $gy1}]
+    rect m1 [expr {$firstg - $vh - 0.05}] [expr {$y + $gc - 0.13}] \
+        [expr {$firstg + $vh + 0.05}] [expr {$y + $gc + 0.13}]
+    rect m2 $gstrap [expr {$y + $gc - 0.28}] [expr {$firstg + $vh + 0.05}] [expr {$y + $gc + 0.28}]
+    rect via1 [expr {$firstg - $vh}] [expr {$y + $gc - 0.13}] \
+        [expr {$firstg + $vh}] [expr {$y + $gc + 0.13}]
+    # the gate stub's via2 lands on the 2 um strap that starts at gstrap
+    via_fill via2 $gstrap [expr {$y + $gc - 0.28}] [expr {$gstrap + 2.0}] [expr {$y + $gc + 0.28}]
+}
+
+# Tap ring on its centre line: li, tap and contacts from the kit's
+# procedures, then mcon and a closed metal1 ring over it.
+proc tap_ring {kind x0 y0 x1 y1} {
+    box values [q $x0] [q $y0] [q $x1] [q $y1]
+    # the kit's procedures read the box in internal units
+    units internal
+    if {$kind eq "n"} { sky130::nwell_draw } else { sky130::subconn_guard_draw }
+    units microns
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        rect m1 [expr {$a0 - 0.115}] [expr {$b0 - 0.115}] [expr {$a1 + 0.115}] [expr {$b1 + 0.115}]
+        rect mcon [expr {$a0 - 0.085}] [expr {$b0 + 0.3}] [expr {$a1 + 0.085}] [expr {$b1 - 0.3}]
+    }
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        rect m1 [expr {$a0 - 0.115}] [expr {$b0 - 0.115}] [expr {$a1 + 0.115}] [expr {$b1 + 0.115}]
+        rect mcon [expr {$a0 + 0.3}] [expr {$b0 - 0.085}] [expr {$a1 - 0.3}] [expr {$b1 + 0.085}]
+    }
+}
+
+# Straight tap line on its centre line from x0 to x1 at y, joined at both
+# ends to a ring of the same kind.
+proc tap_line {kind x0 y x1} {
+    if {$kind eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
+    rect li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect $d $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect $c [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect m1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
+    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+}
+
+proc pin {name layer x0 y0 x1 y1 index} {
+    box values [q $x0] [q $y0] [q $x1] [q $y1]
+    label $name c $layer
+    port make $index
+}
