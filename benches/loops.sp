@@ -34,132 +34,61 @@ ip_buffer 0 buf dc 0 ac 0
 .control
 op
 
-* control loop
-alter vp_control acmag=1
-alter ip_control acmag=0
-ac dec 20 0.1 100meg
-let tv = -v(ce_amp)/v(ce)
-set injected_v = $curplot
-alter vp_control acmag=0
-alter ip_control acmag=1
-ac dec 20 0.1 100meg
-alter ip_control acmag=0
-let ti = (1 + i(vp_control))/(-i(vp_control))
-let tv = {$injected_v}.tv
-let gain_db = db((tv*ti - 1)/(tv + ti + 2))
-let gain_ph = cph((tv*ti - 1)/(tv + ti + 2))*180/pi
-meas ac crossover when gain_db=0 fall=1
-meas ac phase_at_crossover find gain_ph at=crossover
-meas ac gain_dc find gain_db at=0.1
-let margin = 180 + phase_at_crossover
-while margin gt 180
-  let margin = margin - 360
-end
-while margin le -180
-  let margin = margin + 360
-end
-let crossover_khz = crossover/1e3
-echo "control_crossover_khz = $&crossover_khz"
-echo "control_dc_gain_db = $&gain_dc"
-echo "control_pm_deg = $&margin"
-let beyond = real(frequency) gt 2*crossover
-let peak_beyond = vecmax(gain_db*beyond - 200*(1 - beyond))
-echo "control_peak_beyond_db = $&peak_beyond"
+set names = ( control we cascode buffer )
+set dc_gain_db = _dc_gain_db
+set crossover_khz = _crossover_khz
+set pm_deg = _pm_deg
+set peak_beyond_db = _peak_beyond_db
+set amps = ( ce_amp gate_amp casg_out buf )
+set loopbacks = ( ce gate casg buf_fb )
+set index = 1
+while $index le 4
+  set name = $names[$index]
+  set amp = $amps[$index]
+  set back = $loopbacks[$index]
 
-* we loop
-alter vp_we acmag=1
-alter ip_we acmag=0
-ac dec 20 0.1 100meg
-let tv = -v(gate_amp)/v(gate)
-set injected_v = $curplot
-alter vp_we acmag=0
-alter ip_we acmag=1
-ac dec 20 0.1 100meg
-alter ip_we acmag=0
-let ti = (1 + i(vp_we))/(-i(vp_we))
-let tv = {$injected_v}.tv
-let gain_db = db((tv*ti - 1)/(tv + ti + 2))
-let gain_ph = cph((tv*ti - 1)/(tv + ti + 2))*180/pi
-meas ac crossover when gain_db=0 fall=1
-meas ac phase_at_crossover find gain_ph at=crossover
-meas ac gain_dc find gain_db at=0.1
-let margin = 180 + phase_at_crossover
-while margin gt 180
-  let margin = margin - 360
-end
-while margin le -180
-  let margin = margin + 360
-end
-let crossover_khz = crossover/1e3
-echo "we_crossover_khz = $&crossover_khz"
-echo "we_dc_gain_db = $&gain_dc"
-echo "we_pm_deg = $&margin"
-let beyond = real(frequency) gt 2*crossover
-let peak_beyond = vecmax(gain_db*beyond - 200*(1 - beyond))
-echo "we_peak_beyond_db = $&peak_beyond"
+  * voltage injection, then current injection
+  alter vp_$name acmag=1
+  alter ip_$name acmag=0
+  ac dec 20 0.1 100meg
+  let tv = -v($amp)/v($back)
+  set injected_v = $curplot
+  alter vp_$name acmag=0
+  alter ip_$name acmag=1
+  ac dec 20 0.1 100meg
+  alter ip_$name acmag=0
+  let ti = (1 + i(vp_$name))/(-i(vp_$name))
+  let tv = {$injected_v}.tv
+  let gain_db = db((tv*ti - 1)/(tv + ti + 2))
+  let gain_ph = cph((tv*ti - 1)/(tv + ti + 2))*180/pi
 
-* cascode loop
-alter vp_cascode acmag=1
-alter ip_cascode acmag=0
-ac dec 20 0.1 100meg
-let tv = -v(casg_out)/v(casg)
-set injected_v = $curplot
-alter vp_cascode acmag=0
-alter ip_cascode acmag=1
-ac dec 20 0.1 100meg
-alter ip_cascode acmag=0
-let ti = (1 + i(vp_cascode))/(-i(vp_cascode))
-let tv = {$injected_v}.tv
-let gain_db = db((tv*ti - 1)/(tv + ti + 2))
-let gain_ph = cph((tv*ti - 1)/(tv + ti + 2))*180/pi
-meas ac crossover when gain_db=0 fall=1
-meas ac phase_at_crossover find gain_ph at=crossover
-meas ac gain_dc find gain_db at=0.1
-let margin = 180 + phase_at_crossover
-while margin gt 180
-  let margin = margin - 360
+  * A failed meas keeps whatever the name held before, so the crossover
+  * starts from a value that no crossing can give, and a loop that never
+  * crosses 0 dB prints no margin, which fails its row.
+  let crossover = -1
+  meas ac crossover when gain_db=0 fall=1
+  meas ac gain_dc find gain_db at=0.1
+  echo "$name$dc_gain_db = $&gain_dc"
+  if crossover gt 0
+    meas ac phase_at_crossover find gain_ph at=crossover
+    let margin = 180 + phase_at_crossover
+    while margin gt 180
+      let margin = margin - 360
+    end
+    while margin le -180
+      let margin = margin + 360
+    end
+    let crossover_khz = crossover/1e3
+    let beyond = real(frequency) gt 2*crossover
+    let peak_beyond = vecmax(gain_db*beyond - 200*(1 - beyond))
+    echo "$name$crossover_khz = $&crossover_khz"
+    echo "$name$pm_deg = $&margin"
+    echo "$name$peak_beyond_db = $&peak_beyond"
+  else
+    echo "$name loop: no 0 dB crossing from 0.1 Hz to 100 MHz, so no margin"
+  end
+  let next = $index + 1
+  set index = "$&next"
 end
-while margin le -180
-  let margin = margin + 360
-end
-let crossover_khz = crossover/1e3
-echo "cascode_crossover_khz = $&crossover_khz"
-echo "cascode_dc_gain_db = $&gain_dc"
-echo "cascode_pm_deg = $&margin"
-let beyond = real(frequency) gt 2*crossover
-let peak_beyond = vecmax(gain_db*beyond - 200*(1 - beyond))
-echo "cascode_peak_beyond_db = $&peak_beyond"
-
-* buffer loop
-alter vp_buffer acmag=1
-alter ip_buffer acmag=0
-ac dec 20 0.1 100meg
-let tv = -v(buf)/v(buf_fb)
-set injected_v = $curplot
-alter vp_buffer acmag=0
-alter ip_buffer acmag=1
-ac dec 20 0.1 100meg
-alter ip_buffer acmag=0
-let ti = (1 + i(vp_buffer))/(-i(vp_buffer))
-let tv = {$injected_v}.tv
-let gain_db = db((tv*ti - 1)/(tv + ti + 2))
-let gain_ph = cph((tv*ti - 1)/(tv + ti + 2))*180/pi
-meas ac crossover when gain_db=0 fall=1
-meas ac phase_at_crossover find gain_ph at=crossover
-meas ac gain_dc find gain_db at=0.1
-let margin = 180 + phase_at_crossover
-while margin gt 180
-  let margin = margin - 360
-end
-while margin le -180
-  let margin = margin + 360
-end
-let crossover_khz = crossover/1e3
-echo "buffer_crossover_khz = $&crossover_khz"
-echo "buffer_dc_gain_db = $&gain_dc"
-echo "buffer_pm_deg = $&margin"
-let beyond = real(frequency) gt 2*crossover
-let peak_beyond = vecmax(gain_db*beyond - 200*(1 - beyond))
-echo "buffer_peak_beyond_db = $&peak_beyond"
 .endc
 .end
