@@ -76,18 +76,23 @@ crossings: all
 	grep -h '^row' build/crossings/*.log
 
 # Records outside CI: transistor sweeps and model fits at the three corners,
-# the model over the whole transfer, gathered into doc/records.rst and the
-# data behind the datasheet's curves (build/records/data/).
+# the supply split by block, the references' ripple, the trimmed offset over
+# temperature with mismatch samples, and the model over the whole transfer,
+# gathered into doc/records.rst and the data behind the datasheet's curves
+# (build/records/data/).
 RECORD_CORNERS := tt,ss_cold,ff_hot
 
 records: all
 	mkdir -p build/records
 	signoff sim signoff/tousca.toml model --corner $(RECORD_CORNERS) --samples 0 \
 	  --out build/records/model > build/records/model.log 2>&1
-	for bench in transfer_sweep psr_sweep; do \
+	tclsh scripts/split_supply.tcl build/tousca_core.spice build/records/tousca_core_split.spice
+	for bench in transfer_sweep psr_sweep supply_split reference_tone offset_drift; do \
 	  signoff sim benches/records.toml $$bench --corner $(RECORD_CORNERS) --samples 0 \
 	    --out build/records/$$bench > build/records/$$bench.log 2>&1 || exit 1; \
 	done
+	signoff sim benches/records.toml offset_drift --corner $(RECORD_CORNERS) \
+	  --out build/records/offset_drift_mismatch > build/records/offset_drift_mismatch.log 2>&1
 	signoff sim benches/records.toml calibration_wave --corner tt --samples 0 \
 	  --out build/records/calibration_wave > build/records/calibration_wave.log 2>&1
 	tclsh scripts/calibration_sweep.tcl build/records

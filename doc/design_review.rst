@@ -160,3 +160,64 @@ below were found that way and mended in the circuits and benches.
      - The deck says that the resistors' noise is included. The noise figure
        already held it, so no figure changed.
      - noise (the deck's comment)
+
+Review of the second landing
+----------------------------
+
+The channel with the drawn mirror core was read again as netlists, decks, model
+and datasheet, with one ss_cold channel transient read point by point and the
+four loops run with mismatch samples. The faults below were found that way.
+Finding 22 (the buffer's supply rejection above its gain-bandwidth) is listed
+in signoff/pending until the buffer is redesigned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The start-up bench measured settling against the last sample of its own
+       run, so a bias that never starts passed bias_startup with 0 us.
+     - a check that cannot fail
+     - The final bias current is a row with a fixed floor of 0.5 uA (ss_cold
+       gives 0.68 uA) after both ramps at every corner. A planted fault puts
+       the start-up device's gate on the wrong net.
+     - bias_final_current, with the fault bias_startup_gate_on_nl
+   * - 19
+     - The loops bench measured every loop's crossover into one name, so a
+       loop that never crosses 0 dB could be judged on an old value.
+     - a check that can pass on a stale value
+     - One loop body serves the four loops and resets the crossover before
+       each measurement. A loop without a crossing prints no margin, which
+       fails its row while the others are still judged. Shown once on a copy
+       with the WE amplifier's output shunted: the WE and cascode rows failed
+       on a missing figure, the control and buffer rows were judged.
+     - control_loop_stability, we_loop_stability, cascode_loop_stability,
+       buffer_stability
+   * - 20
+     - The datasheet claimed the readout from 10 nA, but nothing under 100 nA
+       is measured on transistors and the trimmed offset reaches about 12 nA
+       in mismatch samples.
+     - false claim
+     - The datasheet gives 100 nA to 4 uA on transistors. The model's range
+       below that is given with the offset band beside it.
+     - the datasheet
+   * - 21
+     - The application circuit allowed the references from a divider. From the
+       shared supply that puts millivolts of a supply tone across VREF_WE -
+       VREF_RE, at about 63 nA for each millivolt at 1 kHz.
+     - a user following the datasheet fails the supply rows
+     - The references must not follow VDD. The datasheet states the ripple
+       allowed on each reference and on both, from a run that puts a tone on
+       each.
+     - the datasheet, record reference_tone
+   * - 23
+     - ``make records`` failed on a clean clone, because the calibration sweep
+       wrote its data before the folder was made.
+     - a documented target that cannot run
+     - The records' writer makes the folder of every file it writes.
+     - ``make records`` from a clean clone; tests/records.test

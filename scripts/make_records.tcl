@@ -132,6 +132,92 @@ foreach corner $corners {
 }
 lappend lines ""
 
+# supply current by block
+lappend lines "Supply current by block" "-----------------------" ""
+lappend lines "Bench supply_split at 4 uA, a transient with the logic held as after" \
+    "calibration (comparator off, code 32). Each block takes VDD through a" \
+    "zero-volt source of its own in a copy of the core that" \
+    "scripts/split_supply.tcl writes. The buffer's figure holds the readout" \
+    "resistor's current, and the mirror core's the cell current." ""
+set blocks {bias ctrl we mirror mirror_core buffer dac cmp inv_en inv_fast}
+set block_names {bias tousca_bias ctrl tousca_ctrl_amp we tousca_we_amp mirror tousca_mirror
+    mirror_core tousca_mirror_core buffer tousca_buffer dac tousca_trim_dac
+    cmp tousca_comparator inv_en "enable inverter" inv_fast "FAST inverter"}
+lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Block"
+foreach corner $corners {
+    lappend lines "     - $corner (uA)"
+}
+set split_rows {}
+foreach block [concat $blocks total] {
+    set row [list $block]
+    foreach corner $corners {
+        lappend row [records::figure [run_log supply_split $corner] ${block}_ua]
+    }
+    lappend split_rows $row
+    set name [expr {$block eq "total" ? "total" : [dict get $block_names $block]}]
+    lappend lines "   * - $name"
+    foreach value [lrange $row 1 end] {
+        lappend lines "     - [format %.2f $value]"
+    }
+}
+records::write_rows [file join $data supply_split.dat] $split_rows
+lappend lines ""
+
+# ripple on the references
+lappend lines "Ripple on the references" "------------------------" ""
+lappend lines "Bench reference_tone at 1 uA, small signal: 1 mV at 1 kHz on VREF_WE" \
+    "alone, on VREF_RE alone and on both in phase, with the input-referred" \
+    "current (BUF - OUT over the readout resistor) per millivolt. The last" \
+    "columns give the ripple that makes 1 nA." ""
+lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Corner" \
+    "     - VREF_WE alone (nA/mV)" "     - VREF_RE alone (nA/mV)" "     - Both (nA/mV)" \
+    "     - For 1 nA, one reference (uV)" "     - For 1 nA, both (mV)"
+foreach corner $corners {
+    set log [run_log reference_tone $corner]
+    set we_only [records::figure $log we_only_na_per_mv]
+    set re_only [records::figure $log re_only_na_per_mv]
+    set common [records::figure $log common_na_per_mv]
+    lappend lines "   * - $corner" "     - [format %.1f $we_only]" "     - [format %.1f $re_only]" \
+        "     - [format %.3f $common]" \
+        "     - [format %.0f [expr {1e3 / max($we_only, $re_only)}]]" \
+        "     - [format %.1f [expr {1.0 / $common}]]"
+}
+lappend lines ""
+
+# trimmed offset over temperature
+lappend lines "Trimmed offset over temperature" "-------------------------------" ""
+lappend lines "Bench offset_drift at open WE: a static search on operating points at the" \
+    "corner's own temperature (each bit kept while OUT is below BUF, without the" \
+    "comparator, so its offset is not in the code), then the code held and the" \
+    "offset read at -40 C and 85 C with the corner's process and supply. The" \
+    "mismatch columns give the drift from the trim temperature over 10 samples" \
+    "a corner (rows offset_drift_cold and offset_drift_hot of benches/records.toml)." ""
+lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Corner" "     - Code" \
+    "     - At trim (nA)" "     - At -40 C (nA)" "     - At 85 C (nA)" \
+    "     - Drift to -40 C, samples (nA)" "     - Drift to 85 C, samples (nA)"
+set drift_csv [records::read_file [file join $records offset_drift_mismatch spec values.csv]]
+foreach corner $corners {
+    set log [run_log offset_drift $corner]
+    set cells [list "   * - $corner" "     - [format %.0f [records::figure $log trim_code]]"]
+    foreach name {offset_trim_na offset_cold_na offset_hot_na} {
+        lappend cells "     - [format %.2f [records::figure $log $name]]"
+    }
+    foreach row {offset_drift_cold offset_drift_hot} {
+        set values {}
+        foreach pair [records::row_values $drift_csv $row] {
+            if {[string match "$corner sample *" [lindex $pair 0]]} {
+                lappend values [lindex $pair 1]
+            }
+        }
+        if {[llength $values] != 10} {
+            error "$row at $corner: [llength $values] samples, not 10"
+        }
+        lappend cells "     - [format %.2f [tcl::mathfunc::min {*}$values]] to [format %.2f [tcl::mathfunc::max {*}$values]]"
+    }
+    lappend lines {*}$cells
+}
+lappend lines ""
+
 # calibration over offsets with the model and the logic
 lappend lines "Calibration over offsets" "------------------------" ""
 lappend lines "The search logic in d_cosim around the channel model with each corner's" \

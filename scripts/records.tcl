@@ -71,10 +71,61 @@ proc records::parameters {text} {
     return $parameters
 }
 
+# The folder is made here, because the calibration sweep writes its data
+# before the gathering script runs.
 proc records::write_rows {path rows} {
+    file mkdir [file dirname $path]
     set handle [open $path w]
     foreach row $rows {
         puts $handle [join $row " "]
     }
     close $handle
+}
+
+# One "name = number" line that a deck echoed. A figure that is missing,
+# printed twice or not a number is an error.
+proc records::figure {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(.*)$" $line -> value]} {
+            lappend values [string trim $value]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no figure $name"
+    }
+    if {[llength $values] > 1} {
+        error "figure $name printed [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![string is double -strict $value]} {
+        error "figure $name is not a number: $value"
+    }
+    return [expr {double($value)}]
+}
+
+# {where value} of one row in the values.csv that signoff sim leaves, in file
+# order. A row with no value is an error.
+proc records::row_values {csv row} {
+    set lines [split [string trim $csv] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "not a values table: [lindex $lines 0]"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "garbled values line: $line"
+        }
+        if {[lindex $fields 0] ne $row} continue
+        set value [lindex $fields 2]
+        if {![string is double -strict $value]} {
+            error "row $row has a value that is not a number: $line"
+        }
+        lappend values [list [lindex $fields 1] [expr {double($value)}]]
+    }
+    if {[llength $values] == 0} {
+        error "no values of row $row"
+    }
+    return $values
 }
