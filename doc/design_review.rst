@@ -167,8 +167,8 @@ Review of the second landing
 The channel with the drawn mirror core was read again as netlists, decks, model
 and datasheet, with one ss_cold channel transient read point by point and the
 four loops run with mismatch samples. The faults below were found that way.
-Finding 22 (the buffer's supply rejection above its gain-bandwidth) is listed
-in signoff/pending until the buffer is redesigned.
+Finding 22 (the buffer's supply rejection above its gain-bandwidth) waits for
+the buffer's redesign and has no row yet.
 
 .. list-table::
    :header-rows: 1
