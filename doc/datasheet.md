@@ -2,8 +2,8 @@
 
 TOUSCA holds a three-electrode electrochemical cell at 650 mV, working
 electrode above reference, and returns the working-electrode current as a
-voltage: BUF - OUT grows by 200 mV for each microamp into the cell, from 10 nA
-to 4 uA. It runs from a 1.7 V to 1.9 V supply shared with a microcontroller,
+voltage: BUF - OUT grows by 200 mV for each microamp into the cell, from 100 nA
+to 4 uA as measured on the transistors. It runs from a 1.7 V to 1.9 V supply shared with a microcontroller,
 draws 71.5 uA at 4 uA and under 50 nA with EN low (every corner and
 mismatch sample), and trims its own
 zero-current offset at power-up in 0.81 ms. It is built in SKY130 with 1.8 V
@@ -137,11 +137,20 @@ steps to 20, 200 and 800 mV as the cell is switched to 100 nA, 1 uA and 4 uA.
 | Connection | Part |
 |---|---|
 | WE, RE, CE | the cell's working, reference and counter electrodes, short leads |
-| VREF_WE, VREF_RE | 1.3 V and 0.65 V from a reference divider or DAC, 10 kOhm source resistance or less |
+| VREF_WE, VREF_RE | 1.3 V and 0.65 V from references that do not follow VDD, 10 kOhm source resistance or less (see below) |
 | VDD | the microcontroller's 1.8 V rail |
 | CLK | 100 kHz from the microcontroller, any edge rate |
 | EN | a microcontroller output, held low from power-up until VDD is valid |
 | OUT, BUF | the differential input of the system's ADC, 30 pF each at most |
+
+The references set the cell potential directly, so their ripple reaches the
+double layer as the supply's would if they followed VDD. In the record
+`reference_tone` (small signal at 1 uA, tt) 1 mV at 1 kHz on VREF_WE alone or
+on VREF_RE alone gives 62.7 nA input-referred, so VREF_WE - VREF_RE may carry
+16 uV peak for 1 nA. Ripple common to both references gives 0.19 nA per mV,
+so a shared reference may carry about 5 mV. A divider from the shared 1.8 V
+rail is not suitable: it passes 7.2 mV of a 20 mV supply tone across
+VREF_WE - VREF_RE, about 0.45 uA.
 
 Read the cell current as (V(BUF) - V(OUT)) divided by 200 mV/uA, or by the
 gain of the table for the corner at hand. The readout's zero is set by the
@@ -155,8 +164,12 @@ empty between measurements.
 ![Readout change against cell current, channel model at each corner](readout_transfer.png)
 
 The readout change from zero from the channel model fitted at each corner
-(record `make records`). Over 10 nA to 4 uA the model stays within 0.08% of
-the transistors at every corner (doc/records.rst).
+(record `make records`). The model stays within 0.08% of the transistors'
+transfer sweep from 10 nA to 4 uA at every corner (doc/records.rst), but the
+channel is specified from 100 nA. Below that the readout is given by the model
+alone, and the offset after calibration stands beside it: up to about 12 nA in
+the mismatch samples, so at 10 nA the reading can lie anywhere from about zero
+to twice the current until the offset is measured and subtracted.
 
 ![Copy gain error against cell current at three corners](gain_error.png)
 
