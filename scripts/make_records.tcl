@@ -195,6 +195,7 @@ lappend lines "Bench offset_drift at open WE: a static search on operating point
 lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Corner" "     - Code" \
     "     - At trim (nA)" "     - At -40 C (nA)" "     - At 85 C (nA)" \
     "     - Drift to -40 C, samples (nA)" "     - Drift to 85 C, samples (nA)"
+set corner_temperatures {tt 27 ss_cold -40 ff_hot 85}
 set drift_csv [records::read_file [file join $records offset_drift_mismatch spec values.csv]]
 foreach corner $corners {
     set log [run_log offset_drift $corner]
@@ -202,7 +203,11 @@ foreach corner $corners {
     foreach name {offset_trim_na offset_cold_na offset_hot_na} {
         lappend cells "     - [format %.2f [records::figure $log $name]]"
     }
-    foreach row {offset_drift_cold offset_drift_hot} {
+    foreach row {offset_drift_cold offset_drift_hot} temperature {-40 85} {
+        if {[dict get $corner_temperatures $corner] == $temperature} {
+            lappend cells "     - trim temperature"
+            continue
+        }
         set values {}
         foreach pair [records::row_values $drift_csv $row] {
             if {[string match "$corner sample *" [lindex $pair 0]]} {
