@@ -8,7 +8,11 @@ COSIM := build/logic/tousca_sar_cosim.so
 SAR_SOURCES := logic/tousca_sar.sv logic/tousca_sar_cosim.sv
 
 .PHONY: all clean crossings
-all: $(COSIM) build/stdcells.spice build/tousca_core.spice build/layout/tousca_mirror_core.gds \
+# drawn leaves, each from its own script layout/NAME.tcl
+LEAVES := tousca_mirror_core tousca_ctrl_amp tousca_trim_dac
+LEAF_GDS := $(patsubst %,build/layout/%.gds,$(LEAVES))
+
+all: $(COSIM) build/stdcells.spice build/tousca_core.spice $(LEAF_GDS) \
   build/model/tousca_channel.osdi
 
 # xschem needs a config folder even in batch mode, and CI may run with an
@@ -55,12 +59,13 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	  < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
 
-# The layout picture in doc/ is committed: remake it after a layout change.
-# KLayout's Python module lives in the EDA tools' own interpreter.
+# The picture of the drawn leaves in doc/ is committed: remake it after a
+# layout change. KLayout's Python module lives in the EDA tools' own
+# interpreter.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-doc/tousca_mirror_core.png: build/layout/tousca_mirror_core.gds scripts/render_layout.py
-	$(PYTHON_EXE) scripts/render_layout.py $< $@ 480
+doc/drawn_leaves.png: $(LEAF_GDS) scripts/render_layout.py
+	$(PYTHON_EXE) scripts/render_layout.py $@ 960 $(LEAF_GDS)
 
 # Crossing corners outside CI: every transistor bench at the corners of
 # benches/crossings.toml, one log per bench in build/crossings/.

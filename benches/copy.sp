@@ -4,15 +4,7 @@ TOUSCA copy gain, resistor current against cell current, from zero to 4 uA
 .include build/tousca_core.spice
 .include circuits/tousca_top.spice
 
-* The configuration of the drawn core lists that cell alone, so the deck brings
-* the schematic leaves. Where they are listed, signoff uses its own copies.
-.include circuits/tousca_bias.spice
-.include circuits/tousca_ctrl_amp.spice
-.include circuits/tousca_we_amp.spice
-.include circuits/tousca_mirror.spice
-.include circuits/tousca_buffer.spice
-.include circuits/tousca_trim_dac.spice
-.include circuits/tousca_comparator.spice
+.include benches/leaves.inc
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -3,6 +3,7 @@ TOUSCA cell potential error, untrimmed, at one cell current
 .include build/stdcells.spice
 .include build/tousca_core.spice
 .include circuits/tousca_top.spice
+.include benches/leaves.inc
 .include benches/cell.inc
 
 vdd vdd 0 {vdd}

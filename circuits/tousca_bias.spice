@@ -38,7 +38,9 @@ xo4 o4 nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=21.2 ps
 xc4 IB_CMP vc o4 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xo5 o5 nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
 xc5 IB_MIR vc o5 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xo6 o6 nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
+xo6 o6 nl VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+* 80 nA, the trim DAC's reference leg itself. The width was set by simulation,
+* because one narrow finger carries less per square than xn1's 10 um fingers.
 xc6 IB_DAC vc o6 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * power-down

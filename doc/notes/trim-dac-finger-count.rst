@@ -10,7 +10,7 @@ the current of one finger. The error adds up at the major carry (code 31 to
 32), where the worst step came out 0.42 LSB large at ss_cold and 0.27 LSB
 short at ff_hot, in the CI run.
 
-The row trim_dac_dnl holds every step within 0.75 LSB, which the offset
-budget's 2.5 nA of DAC step error allows at every corner, so the DAC is left
-as it is. Building every bit from equal single-finger instances would remove
-the effect. That was not tried.
+The row trim_dac_dnl held every step within 0.75 LSB, which the offset
+budget's 2.5 nA of DAC step error allows at every corner. When the DAC was
+drawn, every bit was built from equal single-finger instances, which removes
+the effect (see the note on the trim DAC's units).
