@@ -1,4 +1,4 @@
-"""Render drawn cells side by side, at one scale, to a small PNG, each
+"""Render drawn cells two to a row, at one scale, to a small PNG, each
 labelled with its name and size, and print the sizes.
 
 usage: $PYTHON_EXE scripts/render_layout.py OUT.png WIDTH_PX CELL.gds [CELL.gds ...]
@@ -15,7 +15,8 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20),
          (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 LABEL = (255, 0)
 GAP = 12.0  # um between cells
-TEXT = 4.0  # um, label height
+TEXT = 5.0  # um, label height
+COLUMNS = 2
 
 
 def main(argv):
@@ -30,23 +31,32 @@ def main(argv):
     sheet.dbu = 0.001
     top = sheet.create_cell("drawn_leaves")
     label_layer = sheet.layer(*LABEL)
-    x = 0.0
+    parts = []
     for gds in sources:
         part = db.Layout()
         part.read(gds)
-        cell = part.top_cell()
-        box = cell.dbbox()
-        area = box.width() * box.height()
-        print(f"{cell.name}: {box.width():.2f} um x {box.height():.2f} um, {area:.0f} um2")
-        copy = sheet.create_cell(cell.name)
-        copy.copy_tree(cell)
-        shift = db.DTrans(x - box.left, -box.bottom)
-        top.insert(db.DCellInstArray(copy.cell_index(), shift))
-        lines = (cell.name, f"{box.width():.1f} x {box.height():.1f} um, {area:.0f} um2")
-        for row, text in enumerate(lines):
-            top.shapes(label_layer).insert(
-                db.DText(text, db.DTrans(x, -(1.6 + 1.4 * row) * TEXT), TEXT, -1))
-        x += box.width() + GAP
+        parts.append(part)
+    # two cells a row, rows from the top down
+    rows = [parts[index:index + COLUMNS] for index in range(0, len(parts), COLUMNS)]
+    y = 0.0
+    for row in rows:
+        height = max(part.top_cell().dbbox().height() for part in row)
+        x = 0.0
+        for part in row:
+            cell = part.top_cell()
+            box = cell.dbbox()
+            area = box.width() * box.height()
+            print(f"{cell.name}: {box.width():.2f} um x {box.height():.2f} um, {area:.0f} um2")
+            copy = sheet.create_cell(cell.name)
+            copy.copy_tree(cell)
+            top.insert(db.DCellInstArray(copy.cell_index(),
+                                         db.DTrans(x - box.left, y - height - box.bottom)))
+            lines = (cell.name, f"{box.width():.1f} x {box.height():.1f} um, {area:.0f} um2")
+            for index, text in enumerate(lines):
+                top.shapes(label_layer).insert(db.DText(
+                    text, db.DTrans(x, y - height - (1.6 + 1.4 * index) * TEXT), TEXT, -1))
+            x += box.width() + GAP
+        y -= height + 4.5 * TEXT + GAP
 
     merged = "build/layout/drawn_leaves.gds"
     os.makedirs(os.path.dirname(merged), exist_ok=True)
