@@ -8,7 +8,10 @@ save v(out) v(buf) v(we) v(re) v(ce) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 + i(vwe_meter) @r.xdut.xcore.xrout1.rbody[i] i(vdd)
 + @m.xdut.xcore.xmirror.xmn_ik.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xmirror.xmn_boost.msky130_fd_pr__nfet_01v8[id]
-tran 50n 1570u
+* ngspice takes the step limit from the first argument. 100 ns gave the
+* figures of a 50 ns limit within 0.01 nA at tt in 90 s instead of 166 s,
+* while 250 ns moved the pre-trim reading by 0.24 nA.
+tran 100n 1570u
 let ir = @r.xdut.xcore.xrout1.rbody[i]
 let icell = i(vwe_meter)
 let readout = v(buf) - v(out)

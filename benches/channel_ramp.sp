@@ -28,7 +28,10 @@ xcell we_cell re ce tousca_cell rct_we=1e12
 
 .control
 save v(out) v(buf) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) i(vwe_meter) @r.xdut.xcore.xrout1.rbody[i]
-tran 50n 1200u
+* ngspice takes the step limit from the first argument. 100 ns gave the
+* figures of a 50 ns limit at tt (offset 2.6384 nA both, calibration 0.81468
+* against 0.81461 ms) in 82 s instead of 114 s.
+tran 100n 1200u
 let ir = @r.xdut.xcore.xrout1.rbody[i]
 let icell = i(vwe_meter)
 let readout = v(buf) - v(out)
