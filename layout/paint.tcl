@@ -60,6 +60,23 @@ proc gate_rows {pol w} {
     return [list [expr {$w / 2.0 + 0.16}] [expr {$w / 2.0 + 0.39}]]
 }
 
+# A dummy finger at a row end: gate and both strips joined at the bottom, and
+# the outer strip taken to the ring wall on its side (left when first).
+proc dummy_tie {x y w l gy1 ring first} {
+    set so [expr {$l / 2.0 + 0.145}]
+    set ya [expr {$y - $gy1}]
+    set yb [expr {$y - $w / 2.0 + 0.1}]
+    rect m1 [expr {$x - $so - 0.115}] $ya [expr {$x - $l / 2.0 + 0.1}] $yb
+    rect m1 [expr {$x + $l / 2.0 - 0.1}] $ya [expr {$x + $so + 0.115}] $yb
+    if {$first} {
+        rect m1 [expr {[lindex $ring 0] - 0.115}] [expr {$y - 0.3}] \
+            [expr {$x - $so + 0.115}] [expr {$y + 0.3}]
+    } else {
+        rect m1 [expr {$x + $so - 0.115}] [expr {$y - 0.3}] \
+            [expr {[lindex $ring 1] + 0.115}] [expr {$y + 0.3}]
+    }
+}
+
 # One row of a common-centroid group.
 #   pattern: letters per column, D for a dummy
 #   nets:    letter -> {source drain}
@@ -82,18 +99,7 @@ proc cc_row {tag gen pol w l pitch x0 y pattern nets buses ring gstrap} {
         if {$letter eq "D"} {
             place ${tag}_c${c}_dummy $gen $x $y \
                 [list w $w l $l nf 1 guard 0 topc 1 botc 1]
-            # gate and both strips joined at the bottom, outer strip to the ring
-            set ya [expr {$y - $gy1}]
-            set yb [expr {$y - $w / 2.0 + 0.1}]
-            rect m1 [expr {$x - $so - 0.115}] $ya [expr {$x - $l / 2.0 + 0.1}] $yb
-            rect m1 [expr {$x + $l / 2.0 - 0.1}] $ya [expr {$x + $so + 0.115}] $yb
-            if {$c == 0} {
-                rect m1 [expr {[lindex $ring 0] - 0.115}] [expr {$y - 0.3}] \
-                    [expr {$x - $so + 0.115}] [expr {$y + 0.3}]
-            } else {
-                rect m1 [expr {$x + $so - 0.115}] [expr {$y - 0.3}] \
-                    [expr {[lindex $ring 1] + 0.115}] [expr {$y + 0.3}]
-            }
+            dummy_tie $x $y $w $l $gy1 $ring [expr {$c == 0}]
             continue
         }
         place ${tag}_c${c}_$letter $gen $x $y \

@@ -60,17 +60,7 @@ proc pair_row {tag w l pitch x0 y pattern nets buses ring strap_a strap_b} {
         set letter [lindex $pattern $c]
         place ${tag}_c${c}_$letter $gen $x $y [list w $w l $l nf 1 guard 0 topc 1 botc 1]
         if {$letter eq "D"} {
-            set ya [expr {$y - $gy1}]
-            set yb [expr {$y - $w / 2.0 + 0.1}]
-            rect m1 [expr {$x - $so - 0.115}] $ya [expr {$x - $l / 2.0 + 0.1}] $yb
-            rect m1 [expr {$x + $l / 2.0 - 0.1}] $ya [expr {$x + $so + 0.115}] $yb
-            if {$c == 0} {
-                rect m1 [expr {[lindex $ring 0] - 0.115}] [expr {$y - 0.3}] \
-                    [expr {$x - $so + 0.115}] [expr {$y + 0.3}]
-            } else {
-                rect m1 [expr {$x + $so - 0.115}] [expr {$y - 0.3}] \
-                    [expr {[lindex $ring 1] + 0.115}] [expr {$y + 0.3}]
-            }
+            dummy_tie $x $y $w $l $gy1 $ring [expr {$c == 0}]
             continue
         }
         set last($letter) $x
