@@ -70,7 +70,7 @@ doc/drawn_leaves.png: $(LEAF_GDS) scripts/render_layout.py
 # Crossing corners outside CI: every transistor bench at the corners of
 # benches/crossings.toml, one log per bench in build/crossings/.
 CROSSING_CORNERS := ff_hot_low,ff_passives_high,ss_passives_low
-CROSSING_BENCHES := potential copy loops startup psr standby channel channel_ramp
+CROSSING_BENCHES := potential copy loops startup psr standby channel channel_ramp dac comparator
 
 crossings: all
 	mkdir -p build/crossings
