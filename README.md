@@ -116,7 +116,7 @@ bash .ci/run
 ```
 
 `make` builds the search logic for d_cosim, compiles the channel model with
-OpenVAF, netlists the xschem drawing of the channel, writes the mirror core's
+OpenVAF, netlists the xschem drawing of the channel, writes each drawn leaf's
 GDS from its Magic script and copies the two standard cells the benches use
 out of the PDK. The second command is the whole
 CI run: tools, build, the tcltest suite and
@@ -133,7 +133,7 @@ Longer runs are make targets, outside CI:
 
 | Target | What it runs |
 |---|---|
-| `make records` | model fits, transistor sweeps of transfer and supply rejection, and the calibration transient at the three corners, the model over 10 nA to 4 uA and calibration over offsets across the trim range, gathered into doc/records.rst |
+| `make records` | model fits, transistor sweeps of transfer and supply rejection, the supply current by block, the ripple allowed on the references, the trimmed offset over temperature with mismatch samples, and the calibration transient at the three corners, the model over 10 nA to 4 uA and calibration over offsets across the trim range, gathered into doc/records.rst |
 | `make curves` | the datasheet's PNG curves from those records, with gnuplot (installed from Debian when missing) |
 | `make crossings` | every transistor bench at the crossing corners, recorded in doc/crossings.rst |
 | `make flow`, `make sar-bench`, `make sar-reset` | the logic's benches as CI runs them |
@@ -174,21 +174,38 @@ CMP low until the next calibration.
 
 ## Layout
 
-The mirror core (MP_PASS, MP_COPY, MP_CAS and the four devices of the NMOS
-mirror, with their dummies) is drawn in Magic by `layout/tousca_mirror_core.tcl`
-from the kit's device generators, one finger per instance. MP_PASS and MP_COPY
-alternate ABBA over BAAB in four rows, and the NMOS mirror pair and its cascodes
-are two more common-centroid groups, each in its own guard ring. VDD and VSS
-come in at the middle line of their arrays, so MP_PASS and MP_COPY see the same
-source resistance (about 4.4 Ohm each by a hand estimate). The core is
-116.8 um by 72.0 um, 8410 um2. Its own configuration, `signoff/tousca_mirror_core.toml`,
-passes DRC in KLayout's and Magic's decks and LVS, and holds the row
-core_copy_gain with the extracted core in the whole channel. Floor plan and
-strap estimate are in doc/mirror_core_layout.rst.
+Four leaves are drawn, each by a short Magic script of its own
+(`layout/NAME.tcl`) from the kit's device generators, one finger per instance
+where two devices interleave. The scripts share a few painting procedures in
+`layout/paint.tcl`. Each new leaf labels its ports on metal3 at the edge that
+faces the block using them in the floor plan of the channel, brings VDD and
+VSS out on metal4 bars along its top and bottom edges and leaves metal5 free
+for the top's supply grid. Each has a configuration of its own of kind analog
+in `signoff/`, which requires zero DRC errors in KLayout's and Magic's decks
+and an LVS match, and holds one row on that block alone with its extracted
+netlist. The channel configuration lists every drawn leaf with its layout, so
+every channel bench, with its mismatch samples, simulates them extracted.
 
-![tousca_mirror_core, wells, diffusion, poly and metal1 to metal4](doc/tousca_mirror_core.png)
+| Leaf | Size (um) | Area (um2) | Matching | Its own row |
+|---|---|---|---|---|
+| tousca_mirror_core | 116.8 x 72.0 | 8410 | MP_PASS and MP_COPY ABBA over BAAB in four rows, the NMOS mirror and its cascodes as two common-centroid groups in guard rings, equal source straps | core_copy_gain (copy bench) |
+| tousca_ctrl_amp | 196.0 x 108.0 | 21168 | lvt pair ABBAABBA over BAABBAAB and the stacked mirror A T B S over B S A T, each with dummies in its own ring, the MIM capacitor and zero resistor beside the output device | ctrl_potential_error (potential bench) |
+| tousca_trim_dac | 267.0 x 95.0 | 25365 | 99 equal single-finger PMOS units (the six bits, the 32-unit reference and the sink's feed) in an 11 by 9 array common-centroid about bit 0, a ring of 44 dummies, the NMOS sink row with dummies | dac_worst_step (dac bench, 10 samples a corner) |
+| tousca_comparator | 117.0 x 69.0 | 8073 | preamplifier pair ABBA with dummies, its 32 load resistor pieces interleaved ABBA, the StrongARM halves and their MIM capacitors mirror-symmetric | comparator_trip (comparator bench, 10 samples a corner) |
 
-The picture is drawn from the built GDS by `make doc/tousca_mirror_core.png`
+The mirror core was drawn before the floor plan fixed the port sides. Its
+VDD and VSS come in on metal4 at the middle lines of their arrays, so that
+MP_PASS and MP_COPY see the same source resistance (about 4.4 Ohm each by a
+hand estimate), and its floor plan and strap estimate are in
+doc/mirror_core_layout.rst. The WE amplifier, the buffer, the copy support
+(`tousca_mirror`) and the bias are still schematics, and the nets that run
+between leaves in the top assembly (CE to the cell-short switch and the pad,
+BUF to the comparator and the pad) keep their estimated wire loads in
+`tousca_core.sch`.
+
+![The drawn leaves, wells, diffusion, poly, metal1 to metal4 and MIM](doc/drawn_leaves.png)
+
+The picture is drawn from the built GDS by `make doc/drawn_leaves.png`
 (scripts/render_layout.py, with KLayout's module in `$PYTHON_EXE`).
 
 ## Files
@@ -196,15 +213,15 @@ The picture is drawn from the built GDS by `make doc/tousca_mirror_core.png`
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, the xschem drawing `tousca_core.sch` with a symbol per block, and `tousca_top.spice` |
-| layout/ | the Magic script of the mirror core |
+| layout/ | the Magic script of each drawn leaf and the painting procedures they share |
 | logic/ | `tousca_sar.sv`, its d_cosim wrapper and the Icarus reset testbench |
 | model/ | the channel's Verilog-A model and the block decks that its fit runs |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the search logic |
 | benches/ | one ngspice deck per bench, the Tcl command benches (model, sar_bench, sar_reset, flow), the cell model, the crossing corners and the record decks |
-| signoff/ | `tousca.toml` for the channel, `tousca_mirror_core.toml` for the drawn core, the copied limits and `pending` |
+| signoff/ | `tousca.toml` for the channel, a configuration for each drawn leaf (`tousca_mirror_core.toml`, `tousca_ctrl_amp.toml`, `tousca_trim_dac.toml`, `tousca_comparator.toml`), the copied limits and `pending` |
 | scripts/ | Tcl that reads logs and reports (model fit, search logic, reset test, flow, records), the record and curve scripts, the standard-cell extraction and the layout picture script |
-| tests/ | a tcltest file per script, test inputs, and the planted faults: the cascode amplifier's inputs swapped, one trim DAC bit a finger short, one MP_COPY finger drawn as MP_PASS, and the trim code left out of the search logic's reset |
-| doc/ | the datasheet with its curves, `design_review.rst`, the records, the crossing corners, the core's floor plan, the layout picture and short notes on design failures met on the way |
+| tests/ | a tcltest file per script, test inputs, and the planted faults: the cascode amplifier's inputs swapped, the bias start-up device's gate on the wrong net, trim DAC bit 3 drawn and netlisted a unit short, one MP_COPY finger drawn as MP_PASS, and the trim code left out of the search logic's reset |
+| doc/ | the datasheet with its curves, `design_review.rst`, the records, the crossing corners, the core's floor plan, the picture of the drawn leaves and short notes on design failures met on the way |
 
 `tousca_core.sch` holds the eight blocks (the mirror core apart from the cascode
 amplifier, keep-alive sink and bias of `tousca_mirror`), the readout resistor,
