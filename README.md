@@ -32,51 +32,59 @@ application circuit, its curves and the model's parameters.
 
 ## Results
 
-The mirror core is drawn, and every bench simulates its extracted netlist
-(capacitance only) inside the whole channel, while the other blocks stay
-schematics with estimated wire loads. The figures below come from one CI run of
-`bash .ci/run` on a clean clone, that is `signoff run signoff/tousca.toml` and
-`signoff run signoff/tousca_mirror_core.toml` with ngspice on the kit's models,
-at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, high resistors and
-capacitors) and ff_hot (ff, 85 C, 1.9 V, low). Each figure is the worst over
-the corners and cell currents that its row covers. Mismatch rows use signoff's
-fixed seeds.
+The mirror core, the control amplifier, the trim DAC and the comparator are
+drawn, and every channel bench simulates their extracted netlists (capacitance
+only) inside the whole channel. The WE amplifier, the buffer, the copy support
+and the bias stay schematics, with estimated wire loads on the nets between
+leaves. In the table, "extracted leaves" means exactly that mix. The figures
+come from one CI run of `bash .ci/run` on a clean clone of commit d6b8f56 with
+HOME unset, that is `signoff run` on each of the five configurations in
+`signoff/`, with ngspice on the kit's models, at the corners tt (27 C, 1.8 V),
+ss_cold (ss, -40 C, 1.7 V, high resistors and capacitors) and ff_hot (ff,
+85 C, 1.9 V, low). Each figure is the worst over the corners and cell currents
+that its row covers. Mismatch rows use signoff's fixed seeds. Every
+configuration ended SIGNOFF PASS, and the five planted faults were caught.
 
 | Row | What | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| potential_error | Cell potential error, 4 uA to open | within ±12 mV | 0.077 mV | ff_hot, open | extracted core | met |
-| potential_error_mismatch | Cell potential error, 3 sigma of 30 samples, 1 uA | within ±12 mV | 2.22 mV | ff_hot | extracted core | met |
-| copy_gain | Copy gain error, 100 nA to 4 uA | within ±3% | -0.32% | ff_hot | extracted core | met |
-| core_copy_gain | The same, judged in the drawn core's own configuration | within ±3% | -0.32% | ff_hot | extracted core | met |
-| copy_gain_mismatch | Copy gain error at 100 nA, 3 sigma of 20 samples (stretch) | within ±3% | -2.41% | tt | extracted core | met |
-| function_typical | Channel gain error after calibration, 100 nA, 1 uA, 4 uA | within ±3% | -0.27% | tt | extracted core | met |
-| function_corners | The same at every corner | within ±3% | -0.31% | ff_hot | extracted core | met |
-| offset_trimmed | Offset after calibration | within ±40 nA | 2.28 nA | ff_hot | extracted core | met |
-| offset_trimmed_mismatch | Offset after calibration, 10 samples | within ±40 nA | -11.7 nA | tt, sample 10 | extracted core | met |
-| offset_pretrim | Offset before calibration (printed) | none | -8.7 nA | tt | extracted core | printed |
-| offset_pretrim_mismatch | Offset before calibration, 10 samples (printed) | none | -16.1 nA | tt | extracted core | printed |
-| calibration_time | Calibrated and within 1 mV of final, from enable | 1 ms at most | 0.81 ms | every corner | extracted core | met |
-| supply_tone_1k | Input-referred current from 20 mV at 1 kHz on VDD, 1 uA | 5 nA at most | 0.19 nA | ss_cold | extracted core | met |
-| supply_tone_100k | Cell potential from 20 mV at 100 kHz on VDD (stretch) | 1 mV at most | 0.030 mV | ff_hot | extracted core | met |
-| supply_current | Supply current at 4 uA | 100 uA at most | 71.5 uA | tt | extracted core | met |
-| noise | Input-referred noise, 1 Hz to 1 kHz, .noise estimate (stretch) | 250 pA at most | 238 pA | ff_hot | extracted core | met |
-| control_loop_stability | CE loop phase margin | 45 deg at least | 64.9 deg | ff_hot, open | extracted core | met |
-| we_loop_stability | WE loop phase margin | 45 deg at least | 57.4 deg | ss_cold, open | extracted core | met |
-| cascode_loop_stability | Regulated cascode phase margin | 45 deg at least | 74.1 deg | ff_hot, open | extracted core | met |
-| buffer_stability | Buffer phase margin | 45 deg at least | 57.7 deg | ff_hot, open | extracted core | met |
-| bias_startup | Bias within 1% after a 1 us or 1 ms supply ramp | 100 us at most | 1.17 us | ss_cold, 1 us ramp | extracted core | met |
-| ramp_offset_trimmed | Offset after a supply ramp with EN held low (project row) | within ±40 nA | 2.28 nA | ff_hot | extracted core | met |
-| ramp_calibration_time | Calibration time after that ramp (project row) | 1 ms at most | 0.81 ms | every corner | extracted core | met |
-| fast_pass_current | Peak MP_PASS current from enable until DONE (project row) | 40 uA at most | 30.5 uA | ff_hot | extracted core | met |
-| fast_pass_current_mismatch | The same, 10 samples a corner (project row) | 40 uA at most | 32.2 uA | ff_hot, sample 5 | extracted core | met |
-| fast_end_potential | Cell potential error when FAST falls (project row) | within ±12 mV | -0.09 mV | ss_cold | extracted core | met |
-| fast_end_potential_mismatch | The same, 10 samples a corner (project row) | within ±12 mV | 1.30 mV | ff_hot, sample 1 | extracted core | met |
-| keep_alive_current | I_K at rest (project row) | 250 nA at least | 264 nA | ss_cold | extracted core | met |
-| standby_current | Supply current with EN low, from a transient (project row) | 1 uA at most | 45.4 nA | ff_hot | extracted core | met |
-| standby_current_mismatch | The same, 10 samples a corner (project row) | 1 uA at most | 49.2 nA | ff_hot, sample 2 | extracted core | met |
-| standby_cmp_level | CMP with EN low (project row) | 0.18 V at most | 1.1 uV | ff_hot | extracted core | met |
-| model_agreement | Model against transistors, readout change from zero at 1 uA | within ±1% | -0.045% | ss_cold | model, fitted to the blocks with the extracted core | met |
-| trim_dac_dnl | Worst trim DAC step from the model's fitted bit weights (project row) | within ±0.75 LSB | 0.42 LSB | ss_cold | model fit | met |
+| potential_error | Cell potential error, 4 uA to open | within ±12 mV | 0.071 mV | ff_hot, open | extracted leaves | met |
+| potential_error_mismatch | Cell potential error, 3 sigma of 30 samples, 1 uA | within ±12 mV | 2.53 mV | ff_hot | extracted leaves | met |
+| copy_gain | Copy gain error, 100 nA to 4 uA | within ±3% | -0.37% | ff_hot | extracted leaves | met |
+| copy_gain_mismatch | Copy gain error at 100 nA, 3 sigma of 20 samples (stretch) | within ±3% | -2.33% | tt | extracted leaves | met |
+| function_typical | Channel gain error after calibration, 100 nA, 1 uA, 4 uA | within ±3% | -0.33% | tt | extracted leaves | met |
+| function_corners | The same at every corner | within ±3% | -0.37% | ff_hot | extracted leaves | met |
+| offset_trimmed | Offset after calibration | within ±40 nA | 2.64 nA | tt | extracted leaves | met |
+| offset_trimmed_mismatch | Offset after calibration, 10 samples | within ±40 nA | 4.84 nA | tt, sample 9 | extracted leaves | met |
+| offset_pretrim | Offset before calibration (printed) | none | -6.38 nA | ss_cold | extracted leaves | printed |
+| offset_pretrim_mismatch | Offset before calibration, 10 samples (printed) | none | -10.7 nA | tt, sample 8 | extracted leaves | printed |
+| calibration_time | Calibrated and within 1 mV of final, from enable | 1 ms at most | 0.815 ms | ff_hot | extracted leaves | met |
+| supply_tone_1k | Input-referred current from 20 mV at 1 kHz on VDD, 1 uA | 5 nA at most | 0.19 nA | ss_cold | extracted leaves | met |
+| supply_tone_100k | Cell potential from 20 mV at 100 kHz on VDD (stretch) | 1 mV at most | 0.029 mV | ff_hot | extracted leaves | met |
+| supply_current | Supply current at 4 uA | 100 uA at most | 62.5 uA | tt | extracted leaves | met |
+| supply_current_budget | The same against the channel's own budget (project row) | 64 uA at most | 62.5 uA | tt | extracted leaves | met |
+| noise | Input-referred noise, 1 Hz to 1 kHz, .noise estimate (stretch) | 250 pA at most | 240 pA | ff_hot | extracted leaves | met |
+| control_loop_stability | CE loop phase margin | 45 deg at least | 58.6 deg | ff_hot, open | extracted leaves | met |
+| we_loop_stability | WE loop phase margin | 45 deg at least | 63.6 deg | ss_cold, open | extracted leaves | met |
+| cascode_loop_stability | Regulated cascode phase margin | 45 deg at least | 74.3 deg | ff_hot, open | extracted leaves | met |
+| buffer_stability | Buffer phase margin | 45 deg at least | 57.7 deg | ff_hot, open | extracted leaves | met |
+| bias_startup | Bias within 1% after a 1 us or 1 ms supply ramp | 100 us at most | 1.11 us | ss_cold, 1 us ramp | extracted leaves | met |
+| bias_final_current | Bias current at the end of that run (project row) | 0.5 uA at least | 0.68 uA | ss_cold | extracted leaves | met |
+| ramp_offset_trimmed | Offset after a supply ramp with EN held low (project row) | within ±40 nA | 2.64 nA | tt | extracted leaves | met |
+| ramp_calibration_time | Calibration time after that ramp (project row) | 1 ms at most | 0.815 ms | ff_hot | extracted leaves | met |
+| fast_pass_current | Peak MP_PASS current from enable until DONE (project row) | 40 uA at most | 30.5 uA | ff_hot | extracted leaves | met |
+| fast_pass_current_mismatch | The same, 10 samples a corner (project row) | 40 uA at most | 33.1 uA | ff_hot, sample 6 | extracted leaves | met |
+| fast_end_potential | Cell potential error when FAST falls (project row) | within ±12 mV | -0.11 mV | ss_cold | extracted leaves | met |
+| fast_end_potential_mismatch | The same, 10 samples a corner (project row) | within ±12 mV | 0.89 mV | ss_cold, sample 4 | extracted leaves | met |
+| keep_alive_current | I_K at rest (project row) | 250 nA at least | 264 nA | ss_cold | extracted leaves | met |
+| standby_current | Supply current with EN low, from a transient (project row) | 1 uA at most | 45.6 nA | ff_hot | extracted leaves | met |
+| standby_current_mismatch | The same, 10 samples a corner (project row) | 1 uA at most | 48.7 nA | ff_hot, sample 3 | extracted leaves | met |
+| standby_cmp_level | CMP with EN low (project row) | 0.18 V at most | 1.1 uV | ff_hot | extracted leaves | met |
+| model_agreement | Model against transistors, readout change from zero at 1 uA | within ±1% | -0.067% | ss_cold | model, fitted to the blocks with the extracted leaves | met |
+| trim_dac_dnl | Worst trim DAC step from the model's fitted bit weights (project row) | within ±0.75 LSB | 0.006 LSB | tt | model fit | met |
+| core_copy_gain | Copy gain error, in the drawn core's own configuration | within ±3% | -0.37% | ff_hot | extracted core in the channel | met |
+| ctrl_potential_error | Cell potential error, in the control amplifier's own configuration (project row) | within ±12 mV | 0.071 mV | ff_hot, open | extracted amplifier in the channel | met |
+| dac_worst_step | Worst step of the drawn DAC, own DC bench, 10 samples a corner (project row) | within ±0.75 LSB | 0.26 LSB | ss_cold, sample 1 | extracted DAC | met |
+| comparator_trip | Trip point of BUF - OUT, own strobed bench, 10 samples a corner (project row) | within ±4 mV | -1.33 mV | ss_cold, sample 6 | extracted comparator | met |
 | logic_bench_failures | Search logic around the model, failed cases | 0 | 0 | one run | logic and model | met |
 | logic_bench_cases | Cases run | 130 at least | 164 | one run | logic and model | met |
 | logic_reset_unknowns | Unknown output bits after reset, Icarus | 0 | 0 | one run | logic | met |
@@ -86,17 +94,18 @@ fixed seeds.
 | flow_setup_slack_slow, _fast | Worst setup slack | 0 ns at least | 20.16, 20.03 ns | slow, fast | routed logic | met |
 | flow_hold_slack_slow, _fast | Worst hold slack | 0 ns at least | 0.53, 0.13 ns | slow, fast | routed logic | met |
 
-The channel bench also prints the trim code it
-settled on and the WE current's distance from its final value at the first trial:
-0.25 nA at ff_hot, 0.38 nA at tt and 0.89 nA at ss_cold, inside the 1 nA that the
-offset budget carries for it.
+The channel bench also prints the trim code it settled on and the WE current's
+distance from its final value at the first trial: 0.26 nA at ff_hot, 0.78 nA
+at tt and 1.03 nA at ss_cold. The offset budget carries 1 nA for it, so the
+ss_cold figure is 3% over that one line while the trimmed offset stays far
+inside its limit. It was 0.89 nA before the control amplifier's output load
+was cut (doc/notes/control-output-load.rst).
 
-Outside CI, 20 mismatch samples of the copy bench at each corner gave a 3-sigma
-copy-gain spread at 100 nA of -2.58% at ss_cold, which was -3.17% on the
-schematic before the core was drawn. The drawn core places each finger as its
-own device, with its own mismatch draw. The same benches were also run at the
-crossing corners (`make crossings`), and their results are recorded under
-Crossing corners in doc/. Every row was met there.
+The split of the supply current by block, the ripple allowed on the references
+and the trimmed offset over temperature are records outside CI
+(doc/records.rst), given in the datasheet. The same benches were also run at
+the crossing corners (`make crossings`), and their results are recorded
+under Crossing corners in doc/.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which
 CI prints on every run.
@@ -168,9 +177,13 @@ is charged 250 to 350 us after enable, well before FAST falls at 520 us. The
 loops settle for 16 quiet clocks at code 32, and then bits 5 down to 0 are tried
 with three clocks per decision, so that a 30 pF load on OUT has settled before
 each strobe. The comparator strobes on the rising edge, and the logic keeps a
-bit while OUT is below BUF. DONE rises 81 clocks after enable (0.81 ms at
-100 kHz) and CMP_EN falls, which clears the comparator's output latch and holds
-CMP low until the next calibration.
+bit while OUT is below BUF. The comparator runs only while CMP_EN is high,
+from the start of the quiet clocks. DONE rises 81 clocks after enable (0.81 ms
+at 100 kHz) and CMP_EN falls, which clears the comparator's output latch,
+holds CMP low until the next calibration and turns the comparator's bias off,
+so that it draws only leakage. The preamplifier pair gives OUT a kick of about
+2 mV as it turns off, which is gone within 5 us (0.815 ms from enable until OUT
+stays within 1 mV).
 
 ## Layout
 
