@@ -233,7 +233,7 @@ C {lab_pin.sym} 1270 690 0 1 {name=l105 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 1230 720 0 0 {name=l106 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1270 750 0 1 {name=l107 sig_type=std_logic lab=CE}
 C {lab_pin.sym} 1270 720 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {estimated wire loads on the long nets outside the drawn core} -100 860 0 0 0.4 0.4 {}
+T {estimated wire loads of the top assembly between the leaves: CE to the cell-short switch and the pad, BUF to the comparator and the pad} -100 860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 960 0 0 {name=wire_ce model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l113 sig_type=std_logic lab=CE}
 C {lab_pin.sym} 320 990 0 1 {name=l114 sig_type=std_logic lab=VSS}

@@ -4,9 +4,9 @@ TOUSCA holds a three-electrode electrochemical cell at 650 mV, working
 electrode above reference, and returns the working-electrode current as a
 voltage: BUF - OUT grows by 200 mV for each microamp into the cell, from 100 nA
 to 4 uA as measured on the transistors. It runs from a 1.7 V to 1.9 V supply shared with a microcontroller,
-draws 71.5 uA at 4 uA and under 50 nA with EN low (every corner and
-mismatch sample), and trims its own
-zero-current offset at power-up in 0.81 ms. It is built in SKY130 with 1.8 V
+draws 62.5 uA at 4 uA and under 50 nA with EN low (every corner and
+mismatch sample), and trims its own zero-current offset at power-up in
+0.815 ms. It is built in SKY130 with 1.8 V
 devices only.
 
 The working electrode (WE) is fed from VDD by the PMOS pass device MP_PASS at
@@ -62,43 +62,50 @@ Min and max are over the three sign-off corners: tt (typical, 1.8 V, 27 C),
 ss_cold (slow, 1.7 V, -40 C, high resistors and capacitors) and ff_hot (fast,
 1.9 V, 85 C, low). Typ is tt. Rows marked mismatch give the spread over
 signoff's fixed-seed mismatch samples at those corners. Every figure comes
-from one CI run (`bash .ci/run` on a clean clone, `signoff run
-signoff/tousca.toml`). In that run the mirror core is its extracted layout
-(capacitance only) inside the whole channel and every other block is its
-schematic with estimated wire loads. Model rows come from the model bench of
-the same run.
+from one CI run (`bash .ci/run` on a clean clone of commit d6b8f56). In that
+run the mirror core, the control amplifier, the trim DAC and the comparator
+are their extracted layouts (capacitance only) inside the whole channel, and
+the WE amplifier, the buffer, the copy support and the bias are schematics
+with estimated wire loads ("extracted leaves" in the table). The DAC's and
+the comparator's own rows come from their own configurations, with the cell
+extracted on its own bench. Model rows come from the model bench of the same
+run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Readout gain (BUF - OUT over cell current) | R at the corner times copy gain | 177.9 | 198.8 | 216.4 | mV/uA | model fit |
-| Copy gain error | 100 nA to 4 uA, against zero | -0.32 | -0.25 | -0.24 | % | extracted core |
-| Copy gain error, mismatch | 100 nA, 3 sigma of 20 samples at tt | -2.41 | | 1.64 | % | extracted core |
-| Gain error after calibration | whole channel, 100 nA to 4 uA | -0.31 | -0.24 | -0.23 | % | extracted core |
-| Cell potential error V(WE)-V(RE)-650 mV | open to 4 uA, untrimmed | -0.012 | 0.014 | 0.077 | mV | extracted core |
-| Cell potential error, mismatch | 1 uA, mean and 3 sigma of 30 samples | -2.12 | | 2.22 | mV | extracted core |
-| Offset before calibration | input-referred, code 32 | -8.67 | -8.67 | -7.36 | nA | extracted core |
-| Offset before calibration, mismatch | 10 samples at tt | -16.1 | | 0.72 | nA | extracted core |
-| Offset after calibration | input-referred | 0.19 | 1.27 | 2.28 | nA | extracted core |
-| Offset after calibration, mismatch | 10 samples at tt | -11.7 | | 9.6 | nA | extracted core |
-| Calibration time | DONE and OUT within 1 mV, from EN | | 0.81 | 0.81 | ms | extracted core |
-| Supply tone, input-referred | 20 mV at 1 kHz on VDD, 1 uA | 0.092 | 0.17 | 0.19 | nA peak | extracted core |
-| Supply tone on the cell | 20 mV at 100 kHz on VDD, 1 uA | 0.022 | 0.027 | 0.030 | mV peak | extracted core |
-| Supply current | 4 uA, calibrated | | 71.5 | | uA | extracted core |
-| Supply current with EN low | from a transient | 0.19 | 0.40 | 45.4 | nA | extracted core |
-| Supply current with EN low, mismatch | 10 samples a corner | 0.19 | | 49.2 | nA | extracted core |
-| Input-referred noise | 1 uA, 1 Hz to 1 kHz, .noise estimate | 215 | 225 | 238 | pA rms | extracted core |
-| CE loop phase margin | open to 4 uA | 64.9 | | 108.8 | deg | extracted core |
-| WE loop phase margin | open to 4 uA | 57.4 | | 104.7 | deg | extracted core |
-| Regulated cascode phase margin | open to 4 uA | 74.1 | | 86.2 | deg | extracted core |
-| Buffer phase margin | open to 4 uA | 57.7 | | 75.9 | deg | extracted core |
-| Bias start-up | to 1%, after a 1 us or 1 ms supply ramp | | 0.88 | 1.17 | us | extracted core |
-| Keep-alive sink I_K at rest | after calibration | 264 | 389 | 540 | nA | extracted core |
-| MP_PASS peak from EN to DONE | open WE | 24.3 | 28.1 | 30.5 | uA | extracted core |
-| Trim step (LSB) | average of 63 steps, at OUT | 1.64 | 2.48 | 3.48 | nA | model fit |
-| Trim range | code 0 to 63, current at OUT | -52.9 to 50.6 | -79.4 to 76.9 | -111.0 to 108.4 | nA | model fit |
-| Trim DAC worst step | against the average step | -0.27 | 0.02 | 0.42 | LSB | model fit |
-| Comparator trip, BUF - OUT | 100 kHz strobe, OUT through 200 kOhm | -0.14 | -0.14 | 0.09 | mV | model fit |
-| Model against transistors | readout change from zero at 1 uA | -0.045 | -0.017 | 0.003 | % | model bench |
+| Readout gain (BUF - OUT over cell current) | R at the corner times copy gain | 177.8 | 198.6 | 216.3 | mV/uA | model fit |
+| Copy gain error | 100 nA to 4 uA, against zero | -0.37 | -0.29 to -0.33 | -0.27 | % | extracted leaves |
+| Copy gain error, mismatch | 100 nA, 3 sigma of 20 samples at tt | -2.33 | | 1.76 | % | extracted leaves |
+| Gain error after calibration | whole channel, 100 nA to 4 uA | -0.37 | -0.29 to -0.33 | -0.26 | % | extracted leaves |
+| Cell potential error V(WE)-V(RE)-650 mV | open to 4 uA, untrimmed | -0.014 | 0.003 to 0.018 | 0.071 | mV | extracted leaves |
+| Cell potential error, mismatch | 1 uA, mean and 3 sigma of 30 samples | -2.40 | | 2.53 | mV | extracted leaves |
+| Offset before calibration | input-referred, code 32 | -6.38 | -4.48 | -2.55 | nA | extracted leaves |
+| Offset before calibration, mismatch | 10 samples at tt | -10.7 | | 6.27 | nA | extracted leaves |
+| Offset after calibration | input-referred | 1.05 | 2.64 | 2.64 | nA | extracted leaves |
+| Offset after calibration, mismatch | 10 samples at tt | -1.84 | | 4.84 | nA | extracted leaves |
+| Calibration time | DONE and OUT within 1 mV, from EN | | 0.815 | 0.815 | ms | extracted leaves |
+| Supply tone, input-referred | 20 mV at 1 kHz on VDD, 1 uA | 0.088 | 0.17 | 0.19 | nA peak | extracted leaves |
+| Supply tone on the cell | 20 mV at 100 kHz on VDD, 1 uA | 0.020 | 0.025 | 0.029 | mV peak | extracted leaves |
+| Supply current | 4 uA, calibrated | | 62.5 | | uA | extracted leaves |
+| Supply current with EN low | from a transient | 0.28 | 0.51 | 45.6 | nA | extracted leaves |
+| Supply current with EN low, mismatch | 10 samples a corner | 0.27 | | 48.7 | nA | extracted leaves |
+| Input-referred noise | 1 uA, 1 Hz to 1 kHz, .noise estimate | 216 | 226 | 240 | pA rms | extracted leaves |
+| CE loop phase margin | open to 4 uA | 58.6 | | 80.2 | deg | extracted leaves |
+| WE loop phase margin | open to 4 uA | 63.6 | | 122.5 | deg | extracted leaves |
+| Regulated cascode phase margin | open to 4 uA | 74.3 | | 86.2 | deg | extracted leaves |
+| Buffer phase margin | open to 4 uA | 57.7 | | 75.9 | deg | extracted leaves |
+| Bias start-up | to 1%, after a 1 us or 1 ms supply ramp | | 0.84 | 1.11 | us | extracted leaves |
+| Bias current at the end of start-up | after a 1 us or 1 ms supply ramp | 0.68 | 0.99 | 1.37 | uA | extracted leaves |
+| Keep-alive sink I_K at rest | after calibration | 264 | 389 | 540 | nA | extracted leaves |
+| MP_PASS peak from EN to DONE | open WE | 24.8 | 28.1 | 30.5 | uA | extracted leaves |
+| MP_PASS peak from EN to DONE, mismatch | 10 samples a corner | 23.9 | | 33.1 | uA | extracted leaves |
+| Trim step (LSB) | average of 63 steps, at OUT | 1.53 | 2.49 | 3.69 | nA | model fit |
+| Trim range | code 0 to 63, current at OUT | -49.1 to 47.5 | -79.8 to 77.3 | -118.2 to 114.5 | nA | model fit |
+| Trim DAC worst step | against the average step | 0.005 | 0.006 | 0.006 | LSB | model fit |
+| Trim DAC worst step, mismatch | own DC bench, 10 samples a corner | -0.18 | | 0.26 | LSB | extracted DAC |
+| Comparator trip, BUF - OUT | 100 kHz strobe, OUT through 200 kOhm | -0.094 | 0.047 | 0.047 | mV | model fit |
+| Comparator trip, mismatch | own strobed bench, 10 samples a corner | -1.33 | | 0.75 | mV | extracted comparator |
+| Model against transistors | readout change from zero at 1 uA | -0.067 | -0.037 | -0.010 | % | model bench |
 
 The noise figure is an estimate from `.noise` on the channel held after
 calibration, because ngspice has no periodic noise analysis and its devices
@@ -116,14 +123,14 @@ falling CLK edge, because the search logic has no power-on reset of its own.
 | FAST high: I_K at about 2 uA, MP_PASS clamped at 22 to 31 uA (20 to 32 uA over mismatch samples), the double layers charge | 0 to 50 | 0 to 0.5 ms |
 | Quiet settle at code 32, CMP_EN high | 50 to 66 | 0.5 to 0.66 ms |
 | Six decisions, bit 5 first, three clocks each | 66 to 81 | 0.66 to 0.81 ms |
-| DONE high, CMP_EN low, comparator latch cleared | 81 | 0.81 ms |
+| DONE high, CMP_EN low, comparator latch cleared and its bias off | 81 | 0.81 ms |
 
 The comparator strobes on the rising CLK edge and the logic reads its decision
 on the falling edge. A bit is kept while OUT is below BUF, so the search ends
 within one step below the null (the residual after calibration is positive
 at every corner). The search can trim input-referred offsets over the trim
-range above, about three times the largest pre-trim offset of the mismatch
-run (-16.1 nA at tt). A new calibration needs EN to fall and rise again.
+range above, more than four times the largest pre-trim offset of the mismatch
+run (-10.7 nA at tt). A new calibration needs EN to fall and rise again.
 
 ![Calibration at open WE, then 100 nA, 1 uA and 4 uA, at tt](calibration.png)
 
@@ -184,9 +191,11 @@ The input-referred current from a 20 mV supply tone at 1 uA (record
 far above the band of the cell's signals, so a supply with switching noise
 there needs filtering before the ADC.
 
-![The drawn mirror core](tousca_mirror_core.png)
+![The drawn leaves](drawn_leaves.png)
 
-The mirror core as drawn in Magic, 116.8 um by 72.0 um.
+The four drawn leaves as Magic writes them, at one scale: the mirror core
+(116.8 by 72.0 um), the control amplifier (196.0 by 108.0 um), the trim DAC
+(267.0 by 95.0 um) and the comparator (117.0 by 69.0 um).
 
 ## Model
 
@@ -203,7 +212,7 @@ build/model/tousca_channel.osdi and instantiated as
 pre_osdi build/model/tousca_channel.osdi
 .endc
 nchannel vdd 0 en clk vref_we vref_re we re ce out buf cmp cmp_en fast t5 t4 t3 t2 t1 t0 channel
-.model channel tousca_channel gain=0.99736 r_out=199299 offset=-8.66e-9
+.model channel tousca_channel gain=0.99671 r_out=199299 offset=-4.85e-9
 ```
 
 The model bench (`signoff sim signoff/tousca.toml model --corner tt`) fits the
@@ -211,12 +220,12 @@ parameters at a corner and prints them. From the CI run:
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| gain | 0.99733 | 0.99716 | 0.99736 | |
+| gain | 0.99671 | 0.99660 | 0.99673 | |
 | r_out | 199.3 | 217.1 | 178.4 | kOhm |
-| offset | -8.66 | -8.60 | -7.37 | nA |
-| error (cell potential at zero current) | 0.019 | -0.002 | 0.076 | mV |
-| weight0 to weight5 | 2.48, 4.96, 9.92, 19.8, 39.7, 79.4 | 1.50, 3.16, 6.47, 13.1, 26.4, 52.9 | 3.71, 7.16, 14.1, 27.9, 55.6, 111 | nA |
-| cmp_offset | -0.141 | -0.047 | 0.094 | mV |
+| offset | -4.85 | -6.62 | -2.60 | nA |
+| error (cell potential at zero current) | 0.017 | -0.003 | 0.069 | mV |
+| weight0 to weight5 | 2.50, 4.99, 9.98, 20.0, 39.9, 79.8 | 1.53, 3.07, 6.13, 12.3, 24.5, 49.1 | 3.70, 7.39, 14.8, 29.6, 59.1, 118 | nA |
+| cmp_offset | 0.047 | -0.094 | 0.047 | mV |
 
 The loops of the model are ideal and have no limit while FAST is low, and the
 model has no noise and no supply current. It is fitted at code 32 and at zero
