@@ -32,14 +32,15 @@ same benches and limits (corners in ``benches/crossings.toml``):
 Results
 -------
 
-The figures below come from one run of ``make crossings`` (about 16 minutes on
-8 cores), made after the comparator's strobe driver was lengthened, with the
-mirror core drawn and its extracted netlist in every bench and the other blocks
-as schematics. It ran the benches potential, copy, loops,
-startup, psr, standby, channel and channel_ramp, each with its mismatch
-samples (10 a corner for the channel and standby rows, 20 for copy gain, 30
-for the potential error). Each figure is the worst over the three crossing
-corners.
+The figures below come from one run of ``make crossings`` on a clean clone of
+commit b5a9c14 (17.5 minutes on 8 cores), with the mirror core, the control
+amplifier, the trim DAC and the comparator drawn and their extracted netlists
+in every bench, and the other blocks as schematics. It ran the benches
+potential, copy, loops, startup, psr, standby, channel and channel_ramp, and
+the DAC's and the comparator's own benches, each with its mismatch samples
+(10 a corner for the channel, standby, DAC and comparator rows, 20 for copy
+gain, 30 for the potential error). Each figure is the worst over the three
+crossing corners.
 
 .. list-table::
    :header-rows: 1
@@ -49,99 +50,99 @@ corners.
      - Where
      - Status
    * - potential_error
-     - 0.093 mV
+     - 0.084 mV
      - ff_hot_low, open
      - met
    * - potential_error_mismatch
-     - 2.27 mV
-     - ff_hot_low
+     - 2.60 mV
+     - ff_passives_high
      - met
    * - copy_gain
-     - -0.45%
+     - -0.50%
      - ff_hot_low
      - met
    * - copy_gain_mismatch (stretch)
-     - -2.91%
+     - -2.80%
      - ss_passives_low
      - met
    * - function_corners
-     - -0.44%
+     - -0.49%
      - ff_hot_low
      - met
    * - offset_trimmed
-     - 2.46 nA
+     - 1.59 nA
      - ff_passives_high
      - met
    * - offset_trimmed_mismatch
-     - -14.8 nA
-     - ss_passives_low
+     - 5.76 nA
+     - ff_hot_low, sample 6
      - met
    * - offset_pretrim_mismatch (printed)
-     - -20.5 nA
+     - -16.0 nA
      - ss_passives_low
      - printed
    * - calibration_time
-     - 0.81 ms
-     - every crossing
+     - 0.816 ms
+     - ff_passives_high
      - met
    * - ramp_offset_trimmed
-     - 2.46 nA
+     - 1.59 nA
      - ff_passives_high
      - met
    * - ramp_calibration_time
-     - 0.81 ms
-     - every crossing
+     - 0.816 ms
+     - ff_passives_high
      - met
    * - fast_pass_current
-     - 28.6 uA
+     - 29.0 uA
      - ss_passives_low
      - met
    * - fast_pass_current_mismatch
-     - 29.1 uA
-     - ss_passives_low
+     - 29.8 uA
+     - ss_passives_low, sample 6
      - met
    * - fast_end_potential
-     - -0.10 mV
+     - -0.12 mV
      - ss_passives_low
      - met
    * - fast_end_potential_mismatch
-     - 1.35 mV
-     - ff_hot_low
+     - 0.89 mV
+     - ff_passives_high, sample 4
      - met
    * - keep_alive_current
      - 357 nA
      - ss_passives_low
      - met
    * - supply_tone_1k
-     - 0.19 nA
+     - 0.17 nA
      - ss_passives_low
      - met
    * - supply_tone_100k (stretch)
-     - 0.038 mV
+     - 0.036 mV
      - ss_passives_low
      - met
    * - standby_current
-     - 45.4 nA
+     - 45.6 nA
      - ff_passives_high
      - met
    * - standby_current_mismatch
-     - 49.2 nA
-     - ff_passives_high
+     - 48.7 nA
+     - ff_passives_high, sample 3
      - met
    * - standby_cmp_level
      - 1.1 uV
      - ff_hot_low
      - met
    * - control_loop_stability
-     - 59.8 deg
-     - ss_passives_low, open WE
+     - 53.3 deg
+     - ff_passives_high, 4 uA
      - met
    * - we_loop_stability
-     - 60.9 deg
+     - 67.4 deg
      - ff_passives_high, open WE
      - met
    * - cascode_loop_stability
-     - 73.6 deg
+     - 73.9 deg
      - ss_passives_low, open WE
      - met
    * - buffer_stability
@@ -149,13 +150,24 @@ corners.
      - ss_passives_low, open WE
      - met
    * - bias_startup
-     - 0.95 us
+     - 0.92 us
      - ss_passives_low, 1 us ramp
      - met
+   * - bias_final_current
+     - 0.93 uA
+     - ss_passives_low
+     - met
+   * - dac_worst_step
+     - 0.26 LSB
+     - ss_passives_low, sample 1
+     - met
+   * - comparator_trip
+     - -1.49 mV
+     - ff_hot_low, sample 6
+     - met
 
-Every row is met at every crossing. Noise and supply current were not run
-there. The WE current still moving at the first trial was 0.86 nA at most
-(ff_passives_high). The 3-sigma copy-gain spread at 100 nA, a stretch row that
-missed at -3.09% on the schematic before the core was drawn, now reads -2.91%
-at ss_passives_low. The drawn core places each finger as its own device, so
-each gets its own mismatch draw.
+Every row is met at every crossing. Noise, supply current and the model were
+not run there. The WE current still moving at the first trial was 0.93 nA at
+most (ff_passives_high). The CE loop's margin at ff_passives_high and 4 uA,
+53.3 degrees, is the lowest of any loop at any corner since its output load
+was cut (doc/notes/control-output-load.rst).
