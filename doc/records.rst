@@ -7,8 +7,8 @@ This file is written by scripts/make_records.tcl from the runs of
 Transfer from 10 nA to 4 uA
 ---------------------------
 
-Each corner's transistors (the schematic blocks with the extracted mirror
-core, bench transfer_sweep at code 32) against the channel model with the
+Each corner's transistors (the drawn leaves extracted and the other blocks
+as schematics, bench transfer_sweep at code 32) against the channel model with the
 parameters that the model bench fitted at the same corner. The gain error is
 the resistor current's change from zero over the cell current's. The model
 column is its readout change from zero against the transistors' at the same
@@ -25,70 +25,70 @@ cell resistance, in percent.
      - Model, ss_cold (%)
      - Model, ff_hot (%)
    * - 10
-     - -0.252
-     - -0.252
-     - -0.338
-     - -0.015
-     - -0.032
-     - 0.075
-   * - 20
-     - -0.252
-     - -0.252
-     - -0.335
-     - -0.016
-     - -0.032
-     - 0.072
-   * - 50
-     - -0.252
-     - -0.251
-     - -0.328
-     - -0.016
-     - -0.033
-     - 0.064
-   * - 100
-     - -0.251
-     - -0.249
-     - -0.318
-     - -0.016
-     - -0.034
-     - 0.054
-   * - 200
-     - -0.250
-     - -0.247
-     - -0.302
-     - -0.017
+     - -0.293
+     - -0.281
+     - -0.388
      - -0.037
-     - 0.038
-   * - 500
-     - -0.249
-     - -0.243
+     - -0.059
+     - 0.061
+   * - 20
+     - -0.293
+     - -0.281
+     - -0.386
+     - -0.037
+     - -0.060
+     - 0.058
+   * - 50
+     - -0.292
+     - -0.280
+     - -0.378
+     - -0.037
+     - -0.060
+     - 0.051
+   * - 100
+     - -0.292
      - -0.279
-     - -0.018
-     - -0.041
-     - 0.015
+     - -0.368
+     - -0.037
+     - -0.062
+     - 0.041
+   * - 200
+     - -0.291
+     - -0.276
+     - -0.352
+     - -0.038
+     - -0.064
+     - 0.025
+   * - 500
+     - -0.290
+     - -0.274
+     - -0.329
+     - -0.039
+     - -0.067
+     - 0.002
    * - 998
-     - -0.250
-     - -0.239
-     - -0.267
-     - -0.017
-     - -0.045
-     - 0.003
+     - -0.292
+     - -0.274
+     - -0.318
+     - -0.037
+     - -0.067
+     - -0.010
    * - 1994
-     - -0.249
-     - -0.235
-     - -0.263
-     - -0.019
-     - -0.050
-     - -0.001
+     - -0.299
+     - -0.282
+     - -0.316
+     - -0.031
+     - -0.058
+     - -0.012
    * - 3988
-     - -0.267
-     - -0.283
-     - -0.265
+     - -0.328
+     - -0.339
+     - -0.328
      - -0.002
-     - -0.002
+     - -0.003
      - -0.000
 
-The worst model error over the range is 0.075%.
+The worst model error over the range is -0.067%.
 
 Supply rejection from 10 Hz to 1 MHz
 ------------------------------------
@@ -106,20 +106,159 @@ sweep, and at 1 kHz and 100 kHz.
      - Cell at 100 kHz (mV)
      - Largest cell (mV), at (Hz)
    * - tt
-     - 0.169
-     - 89.5, 2.51e+05
-     - 0.0275
-     - 0.1449, 1e+06
+     - 0.170
+     - 89.8, 3.98e+05
+     - 0.0255
+     - 0.1563, 1e+06
    * - ss_cold
-     - 0.189
-     - 84.6, 2.51e+05
-     - 0.0217
-     - 0.1293, 1e+06
+     - 0.186
+     - 85.0, 2.51e+05
+     - 0.0198
+     - 0.1609, 1e+06
    * - ff_hot
-     - 0.092
-     - 104.7, 3.98e+05
-     - 0.0301
-     - 0.1492, 1e+06
+     - 0.088
+     - 105.1, 3.98e+05
+     - 0.0288
+     - 0.1504, 1e+06
+
+Supply current by block
+-----------------------
+
+Bench supply_split at 4 uA, a transient with the logic held as after
+calibration (comparator off, code 32). Each block takes VDD through a
+zero-volt source of its own in a copy of the core that
+scripts/split_supply.tcl writes. The buffer's figure holds the readout
+resistor's current, and the mirror core's the cell current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt (uA)
+     - ss_cold (uA)
+     - ff_hot (uA)
+   * - tousca_bias
+     - 3.41
+     - 2.44
+     - 4.58
+   * - tousca_ctrl_amp
+     - 8.42
+     - 5.73
+     - 11.62
+   * - tousca_we_amp
+     - 23.47
+     - 16.01
+     - 32.33
+   * - tousca_mirror
+     - 6.79
+     - 4.63
+     - 9.40
+   * - tousca_mirror_core
+     - 8.75
+     - 8.50
+     - 9.06
+   * - tousca_buffer
+     - 11.03
+     - 8.90
+     - 13.56
+   * - tousca_trim_dac
+     - 0.66
+     - 0.44
+     - 0.93
+   * - tousca_comparator
+     - 0.00
+     - 0.00
+     - 0.01
+   * - enable inverter
+     - 0.00
+     - 0.00
+     - 0.00
+   * - FAST inverter
+     - 0.00
+     - 0.00
+     - 0.00
+   * - total
+     - 62.53
+     - 46.66
+     - 81.50
+
+Ripple on the references
+------------------------
+
+Bench reference_tone at 1 uA, small signal: 1 mV at 1 kHz on VREF_WE
+alone, on VREF_RE alone and on both in phase, with the input-referred
+current (BUF - OUT over the readout resistor) per millivolt. The last
+columns give the ripple that makes 1 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF_WE alone (nA/mV)
+     - VREF_RE alone (nA/mV)
+     - Both (nA/mV)
+     - For 1 nA, one reference (uV)
+     - For 1 nA, both (mV)
+   * - tt
+     - 62.7
+     - 62.5
+     - 0.195
+     - 16
+     - 5.1
+   * - ss_cold
+     - 62.7
+     - 62.5
+     - 0.197
+     - 16
+     - 5.1
+   * - ff_hot
+     - 62.7
+     - 62.5
+     - 0.168
+     - 16
+     - 6.0
+
+Trimmed offset over temperature
+-------------------------------
+
+Bench offset_drift at open WE: a static search on operating points at the
+corner's own temperature (each bit kept while OUT is below BUF, without the
+comparator, so its offset is not in the code), then the code held and the
+offset read at -40 C and 85 C with the corner's process and supply. The
+mismatch columns give the drift from the trim temperature over 10 samples
+a corner (rows offset_drift_cold and offset_drift_hot of benches/records.toml).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - At trim (nA)
+     - At -40 C (nA)
+     - At 85 C (nA)
+     - Drift to -40 C, samples (nA)
+     - Drift to 85 C, samples (nA)
+   * - tt
+     - 30
+     - 0.15
+     - -0.75
+     - 0.99
+     - -2.67 to 1.60
+     - -1.38 to 2.51
+   * - ss_cold
+     - 27
+     - 1.06
+     - 1.06
+     - 5.55
+     - trim temperature
+     - -2.41 to 8.25
+   * - ff_hot
+     - 31
+     - 1.09
+     - 0.37
+     - 1.09
+     - -3.51 to 3.59
+     - trim temperature
 
 Calibration over offsets
 ------------------------
@@ -141,25 +280,29 @@ parameters, which assumes that OUT has settled at every strobe.
      - Residual at -150 and 150 nA (nA)
    * - tt
      - -75 to 75 nA
-     - 2.32
-     - 1
-     - -70.4, 72.9
+     - 2.61
+     - 3
+     - -69.9, 72.4
    * - ss_cold
-     - -50 to 50 nA
-     - 1.92
-     - 1
-     - -96.9, 99.3
+     - -45 to 45 nA
+     - 1.16
+     - 2
+     - -100.8, 102.3
    * - ff_hot
-     - -105 to 105 nA
-     - 4.17
-     - 1
-     - -38.7, 41.3
+     - -110 to 115 nA
+     - 4.05
+     - 2
+     - -31.4, 35.1
 
 Runs that ended on another code than the static search:
 
-- tt at -40 nA: code 15 where the static search gives 16, residual 2.32 nA
-- ss_cold at -40 nA: code 7 where the static search gives 8, residual 1.92 nA
-- ff_hot at -55 nA: code 15 where the static search gives 16, residual 3.27 nA
+- tt at -20 nA: code 24 where the static search gives 23, residual 0.04 nA
+- tt at +40 nA: code 48 where the static search gives 47, residual -0.04 nA
+- tt at +60 nA: code 56 where the static search gives 55, residual -0.06 nA
+- ss_cold at -25 nA: code 15 where the static search gives 16, residual 1.15 nA
+- ss_cold at +15 nA: code 41 where the static search gives 42, residual 1.16 nA
+- ff_hot at -85 nA: code 8 where the static search gives 9, residual 3.97 nA
+- ff_hot at +30 nA: code 39 where the static search gives 40, residual 4.05 nA
 
 In these runs the decision of the last carry came out low, with OUT not
 quite settled at its strobe (200 kOhm with 30 pF, 25 us after the code

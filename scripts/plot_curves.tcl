@@ -47,7 +47,7 @@ plot [corner_lines transfer_%s.dat 1:5]"
 
 # gain error against current, transistors
 gnuplot gain_error "
-set title 'Copy gain error, transistors with the extracted core'
+set title 'Copy gain error, transistors with the drawn leaves extracted'
 set xlabel 'cell current (nA)'
 set ylabel 'gain error (%)'
 set logscale x

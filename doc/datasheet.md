@@ -106,11 +106,45 @@ run.
 | Comparator trip, BUF - OUT | 100 kHz strobe, OUT through 200 kOhm | -0.094 | 0.047 | 0.047 | mV | model fit |
 | Comparator trip, mismatch | own strobed bench, 10 samples a corner | -1.33 | | 0.75 | mV | extracted comparator |
 | Model against transistors | readout change from zero at 1 uA | -0.067 | -0.037 | -0.010 | % | model bench |
+| Trimmed offset drift, code held | trim at the corner's own temperature, read at -40 C and 85 C, 10 samples a corner | -3.5 | | 8.3 | nA | extracted leaves, record offset_drift |
 
 The noise figure is an estimate from `.noise` on the channel held after
 calibration, because ngspice has no periodic noise analysis and its devices
 make no noise in a transient. The 1 kHz supply tone is the largest at
 ss_cold, and the supply current is specified at typical conditions only.
+
+The offset drift comes from the record `offset_drift` (`make records` on a
+clean clone of commit 6482072, doc/records.rst). Each corner trims at its own
+temperature with a static search on operating points, which leaves the
+comparator's offset out of the code, and the code is then held while the
+temperature moves. Trimmed at 27 C, the offset moved by -2.7 to +2.5 nA at
+-40 C and 85 C over the ten samples. Trimmed at -40 C (ss_cold) it moved by up
+to +8.3 nA at 85 C, and trimmed at 85 C (ff_hot) by -3.5 to +3.6 nA at -40 C.
+A system that must hold the offset over temperature after power-up can
+recalibrate by toggling EN.
+
+## Supply current by block
+
+The channel's 62.5 uA at tt and 4 uA, split by block supply (record
+`supply_split`, a transient with the logic held as after calibration,
+`make records` on a clean clone of commit 6482072). The buffer's share holds
+the 4 uA of the readout resistor, and the mirror core's the cell current and
+the keep-alive sink through MP_PASS and MP_COPY.
+
+| Block | tt (uA) | ss_cold (uA) | ff_hot (uA) |
+|---|---|---|---|
+| WE amplifier (tousca_we_amp) | 23.47 | 16.01 | 32.33 |
+| buffer (tousca_buffer) | 11.03 | 8.90 | 13.56 |
+| mirror core (tousca_mirror_core) | 8.75 | 8.50 | 9.06 |
+| control amplifier (tousca_ctrl_amp) | 8.42 | 5.73 | 11.62 |
+| copy support (tousca_mirror) | 6.79 | 4.63 | 9.40 |
+| bias (tousca_bias) | 3.41 | 2.44 | 4.58 |
+| trim DAC (tousca_trim_dac) | 0.66 | 0.44 | 0.93 |
+| comparator after DONE (tousca_comparator) | 0.00 | 0.00 | 0.01 |
+| total | 62.53 | 46.66 | 81.50 |
+
+The trim DAC's figure leaves out its 80 nA fixed sink, which draws its current
+from OUT through the buffer.
 
 ## Calibration
 
@@ -135,7 +169,7 @@ run (-10.7 nA at tt). A new calibration needs EN to fall and rise again.
 ![Calibration at open WE, then 100 nA, 1 uA and 4 uA, at tt](calibration.png)
 
 The transient is the channel bench's run at tt (record `calibration_wave`,
-schematic blocks with the extracted core). The readout carries most of the keep-alive
+drawn leaves extracted, other blocks schematic). The readout carries most of the keep-alive
 sink's boost (about 1.7 uA) while FAST is high, then settles to zero as the code is found, and
 steps to 20, 200 and 800 mV as the cell is switched to 100 nA, 1 uA and 4 uA.
 
@@ -152,7 +186,8 @@ steps to 20, 200 and 800 mV as the cell is switched to 100 nA, 1 uA and 4 uA.
 
 The references set the cell potential directly, so their ripple reaches the
 double layer as the supply's would if they followed VDD. In the record
-`reference_tone` (small signal at 1 uA, tt) 1 mV at 1 kHz on VREF_WE alone or
+`reference_tone` (small signal at 1 uA, tt, `make records` on a clean clone of
+commit 6482072, the same at ss_cold and ff_hot) 1 mV at 1 kHz on VREF_WE alone or
 on VREF_RE alone gives 62.7 nA input-referred, so VREF_WE - VREF_RE may carry
 16 uV peak for 1 nA. Ripple common to both references gives 0.19 nA per mV,
 so a shared reference may carry about 5 mV. A divider from the shared 1.8 V
@@ -171,7 +206,7 @@ empty between measurements.
 ![Readout change against cell current, channel model at each corner](readout_transfer.png)
 
 The readout change from zero from the channel model fitted at each corner
-(record `make records`). The model stays within 0.08% of the transistors'
+(record `make records`). The model stays within 0.07% of the transistors'
 transfer sweep from 10 nA to 4 uA at every corner (doc/records.rst), but the
 channel is specified from 100 nA. Below that the readout is given by the model
 alone, and the offset after calibration stands beside it: up to about 12 nA in
@@ -181,12 +216,12 @@ to twice the current until the offset is measured and subtracted.
 ![Copy gain error against cell current at three corners](gain_error.png)
 
 The copy gain error on the transistors at code 32 (record `transfer_sweep`,
-schematic blocks with the extracted core).
+drawn leaves extracted, other blocks schematic).
 
 ![Input-referred current from 20 mV on VDD at 1 uA](supply_rejection.png)
 
 The input-referred current from a 20 mV supply tone at 1 uA (record
-`psr_sweep`, small signal, schematic blocks with the extracted core). Below
+`psr_sweep`, small signal, drawn leaves extracted, other blocks schematic). Below
 1 kHz it is under 0.2 nA. It peaks between 250 kHz and 400 kHz at about 100 nA,
 far above the band of the cell's signals, so a supply with switching noise
 there needs filtering before the ADC.
@@ -244,8 +279,10 @@ logic/tousca_sar.sv is checked by three benches in the CI run.
 ## Pending
 
 The second-order delta-sigma modulator resolving 1 nA is later work and is
-not part of this channel. Every binding row of the specification is met in the
-CI run. The crossing corners (fast and hot at low supply, and the passives
-against the transistors) were run outside CI with `make crossings`, and every
-row was met there (doc/crossings.rst). Noise, supply current and the model
-were not run at the crossings.
+not part of this channel. Every binding row of the specification and every
+project row is met in the CI run. The crossing corners (fast and hot at low
+supply, and the passives against the transistors) were run outside CI with
+`make crossings`, the DAC's and the comparator's own rows among them, and
+every row was met there (doc/crossings.rst). Noise, supply current and the
+model were not run at the crossings. The WE amplifier, the buffer, the copy
+support and the bias are not drawn yet.
