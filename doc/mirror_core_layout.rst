@@ -7,8 +7,8 @@ places the kit's generated devices in Magic, one gate finger per cell, and
 wires them with plain paint; ``make build/layout/tousca_mirror_core.gds``
 writes the GDS. The block is 116.8 um by 72.0 um (8410 um2).
 
-.. image:: tousca_mirror_core.png
-   :alt: tousca_mirror_core, wells, diffusion, poly and metal1 to metal4
+The core is drawn at the top left of the picture of the drawn leaves
+(``drawn_leaves.png``, beside this file).
 
 Floor plan
 ----------
@@ -59,11 +59,12 @@ capacitance only, so these figures are not checked by a tool.
 Checks
 ------
 
-In the CI run, ``signoff run signoff/tousca_mirror_core.toml`` found no
-violation in KLayout's deck nor in Magic's full rules, matched 10 devices and
-8 ports, and held core_copy_gain at -0.32% (ff_hot) with the extracted core in
-the whole channel. The planted fault
+In the CI run of commit d6b8f56, ``signoff run signoff/tousca_mirror_core.toml``
+found no violation in KLayout's deck nor in Magic's full rules, matched 10
+devices and 8 ports, and held core_copy_gain at -0.37% (ff_hot) with the
+extracted core in the whole channel, where the control amplifier, the trim DAC
+and the comparator were extracted too. The planted fault
 ``tests/faults/layout_copy_finger_as_pass.patch`` (one MP_COPY finger typed
 as MP_PASS) is caught by lvs. Antenna and density rules were not run.
 
-``make doc/tousca_mirror_core.png`` redraws the picture from the built GDS.
+``make doc/drawn_leaves.png`` redraws the picture from the built GDS.

@@ -23,3 +23,12 @@ then swung from ground to 1.3 V as its bit turned on, and with about 150 fF of
 wiring on the bit 5 node the charge taken from OUT stretched the calibration
 to 0.827 ms. The PMOS off-switch to ground leaves the node near |VTP| while
 off, and calibration returned to 0.810 ms.
+
+The DAC draws 0.65 uA from its own supply at tt and its 80 nA fixed sink
+takes 80 nA more from OUT, about 0.73 uA against the 0.6 uA line of the supply
+budget (it drew 2.6 uA before). The pedestal cancel is 0.40 uA of it and
+follows I_K. The six bits always draw their 157.5 nA, since an off bit is
+steered to ground, and the reference leg and the sink's feed take 80 and
+10 nA. Halving the reference current was not taken: at ss_cold the reference
+node took about 300 us after EN to settle in a schematic transient, against
+the first trial at 680 us.
