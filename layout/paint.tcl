@@ -77,14 +77,28 @@ proc dummy_tie {x y w l gy1 ring first} {
     }
 }
 
+# A finger's source and drain strips onto their metal2 buses. A finger in the
+# left half of a row has its source on the left strip, in the right half on
+# the right strip, so that the row is symmetric about its middle.
+proc finger_strips {x y so left nets buses} {
+    lassign $nets snet dnet
+    if {$left} {
+        set xs [expr {$x - $so}]; set xd [expr {$x + $so}]
+    } else {
+        set xs [expr {$x + $so}]; set xd [expr {$x - $so}]
+    }
+    lassign [dict get $buses $snet] b0 b1
+    via1_strip $xs [expr {$y + $b0 + 0.1}] [expr {$y + $b1 - 0.1}]
+    lassign [dict get $buses $dnet] b0 b1
+    via1_strip $xd [expr {$y + $b0 + 0.1}] [expr {$y + $b1 - 0.1}]
+}
+
 # One row of a common-centroid group.
 #   pattern: letters per column, D for a dummy
 #   nets:    letter -> {source drain}
 #   buses:   net -> {y0 y1} about the row centre
 #   ring:    {xleft xright} of the ring's centre line, for the dummy ties
 #   gstrap:  x where the gate stub ends (left edge of the gate strap)
-# Columns in the left half have their source on the left strip, the right
-# half on the right strip, so that every row is symmetric about its middle.
 proc cc_row {tag gen pol w l pitch x0 y pattern nets buses ring gstrap} {
     set n [llength $pattern]
     set so [expr {$l / 2.0 + 0.145}]
@@ -106,16 +120,7 @@ proc cc_row {tag gen pol w l pitch x0 y pattern nets buses ring gstrap} {
             [list w $w l $l nf 1 guard 0 topc 1 botc 1]
         if {$firstg eq ""} {set firstg $x}
         set lastg $x
-        lassign [dict get $nets $letter] snet dnet
-        if {$c < $n / 2} {
-            set xs [expr {$x - $so}]; set xd [expr {$x + $so}]
-        } else {
-            set xs [expr {$x + $so}]; set xd [expr {$x - $so}]
-        }
-        lassign [dict get $buses $snet] b0 b1
-        via1_strip $xs [expr {$y + $b0 + 0.1}] [expr {$y + $b1 - 0.1}]
-        lassign [dict get $buses $dnet] b0 b1
-        via1_strip $xd [expr {$y + $b0 + 0.1}] [expr {$y + $b1 - 0.1}]
+        finger_strips $x $y $so [expr {$c < $n / 2}] [dict get $nets $letter] $buses
     }
     # gate bar over the top poly contacts of the active fingers, taken up
     # at the first of them; the stub passes over the dummy

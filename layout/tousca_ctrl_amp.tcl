@@ -67,16 +67,7 @@ proc pair_row {tag w l pitch x0 y pattern nets buses ring strap_a strap_b} {
         set yg [expr {$letter eq "A" ? $y + $gc : $y - $gc}]
         rect m1 [expr {$x - 0.65}] [expr {$yg - 0.13}] [expr {$x + 0.65}] [expr {$yg + 0.13}]
         rect via1 [expr {$x - 0.6}] [expr {$yg - 0.13}] [expr {$x + 0.6}] [expr {$yg + 0.13}]
-        lassign [dict get $nets $letter] snet dnet
-        if {$c < $n / 2} {
-            set xs [expr {$x - $so}]; set xd [expr {$x + $so}]
-        } else {
-            set xs [expr {$x + $so}]; set xd [expr {$x - $so}]
-        }
-        lassign [dict get $buses $snet] b0 b1
-        via1_strip $xs [expr {$y + $b0 + 0.1}] [expr {$y + $b1 - 0.1}]
-        lassign [dict get $buses $dnet] b0 b1
-        via1_strip $xd [expr {$y + $b0 + 0.1}] [expr {$y + $b1 - 0.1}]
+        finger_strips $x $y $so [expr {$c < $n / 2}] [dict get $nets $letter] $buses
     }
     rect m2 $strap_a [expr {$y + $gc - 0.28}] [expr {$last(A) + 0.65}] [expr {$y + $gc + 0.28}]
     bus_via2 $strap_a [expr {$y + $gc - 0.28}] [expr {$y + $gc + 0.28}]
