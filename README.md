@@ -172,7 +172,7 @@ clock edge. FAST rises with EN itself, so the WE amplifier's clamp holds MP_PASS
 under 40 uA from the start, and it stays high for 48 clocks after the release
 while the double layers charge. The clamp's replica runs mostly on a gate-source
 voltage over a res_high_po resistor, which hardly moves over the corners, so
-MP_PASS carries 21 to 30 uA at every corner and crossing and the WE double layer
+MP_PASS carries 22 to 31 uA at every corner and crossing and the WE double layer
 is charged 250 to 350 us after enable, well before FAST falls at 520 us. The
 loops settle for 16 quiet clocks at code 32, and then bits 5 down to 0 are tried
 with three clocks per decision, so that a 30 pF load on OUT has settled before
@@ -182,8 +182,8 @@ from the start of the quiet clocks. DONE rises 81 clocks after enable (0.81 ms
 at 100 kHz) and CMP_EN falls, which clears the comparator's output latch,
 holds CMP low until the next calibration and turns the comparator's bias off,
 so that it draws only leakage. The preamplifier pair gives OUT a kick of about
-2 mV as it turns off, which is gone within 5 us (0.815 ms from enable until OUT
-stays within 1 mV).
+2 to 3 mV as it turns off, and OUT is back within 1 mV of its final value
+5 us after DONE (0.815 ms from enable).
 
 ## Layout
 

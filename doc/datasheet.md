@@ -154,7 +154,7 @@ falling CLK edge, because the search logic has no power-on reset of its own.
 
 | Step | Clocks after EN | Time at 100 kHz |
 |---|---|---|
-| FAST high: I_K at about 2 uA, MP_PASS clamped at 22 to 31 uA (20 to 32 uA over mismatch samples), the double layers charge | 0 to 50 | 0 to 0.5 ms |
+| FAST high: I_K at about 2 uA, MP_PASS clamped at 25 to 31 uA (24 to 33 uA over mismatch samples), the double layers charge | 0 to 50 | 0 to 0.5 ms |
 | Quiet settle at code 32, CMP_EN high | 50 to 66 | 0.5 to 0.66 ms |
 | Six decisions, bit 5 first, three clocks each | 66 to 81 | 0.66 to 0.81 ms |
 | DONE high, CMP_EN low, comparator latch cleared and its bias off | 81 | 0.81 ms |
