@@ -35,6 +35,8 @@ ip_buffer 0 buf dc 0 ac 0
 op
 
 set names = ( control we cascode buffer )
+* Figure suffixes sit in variables, because $name_pm_deg would read as one
+* variable name and "$name""_pm_deg" keeps the quotes.
 set dc_gain_db = _dc_gain_db
 set crossover_khz = _crossover_khz
 set pm_deg = _pm_deg
