@@ -2,6 +2,7 @@ TOUSCA loop stability: each loop broken by a zero-valued probe, the others close
 
 .include build/stdcells.spice
 .include build/tousca_core.spice
+.include benches/leaves.inc
 .include benches/cell.inc
 
 vdd vdd 0 {vdd}

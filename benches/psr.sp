@@ -3,6 +3,7 @@ TOUSCA supply rejection: a 20 mV supply tone at 1 uA, small signal
 .include build/stdcells.spice
 .include build/tousca_core.spice
 .include circuits/tousca_top.spice
+.include benches/leaves.inc
 .include benches/cell.inc
 
 * the supply carries the tone; EN follows the supply as a tied-high pin would
@@ -38,5 +39,23 @@ let i1k = tone_current[0]
 let v100k = tone_potential[2]
 echo "tone_1k_na = $&i1k"
 echo "tone_100k_mv = $&v100k"
+
+* supply band, 10 points a decade from 10 Hz to 10 MHz
+ac dec 10 10 10meg
+let band_current = 1e9*abs(v(buf) - v(out))/$rout
+let band_max = vecmax(band_current)
+let band_index = 0
+let index = 0
+while index lt length(band_current)
+  if band_current[index] ge band_max
+    let band_index = index
+  end
+  let index = index + 1
+end
+let band_hz = 1e-3*real(frequency[band_index])
+let band_points = length(band_current)
+echo "band_max_na = $&band_max"
+echo "band_peak_khz = $&band_hz"
+echo "band_points = $&band_points"
 .endc
 .end

@@ -3,6 +3,7 @@ TOUSCA bias start-up as the supply ramps with EN tied high
 .include build/stdcells.spice
 .include build/tousca_core.spice
 .include circuits/tousca_top.spice
+.include benches/leaves.inc
 .include benches/cell.inc
 
 .param ramp = {vdd_ramp_us*1e-6}
