@@ -65,6 +65,12 @@ proc finger {name gen pol w l x row nets} {
     rect m1 [expr {$x - 0.2}] [expr {min($g0, $g1)}] [expr {$x + 0.2}] [expr {max($g0, $g1)}]
     rect via1 [expr {$x - 0.13}] [expr {$vy - 0.13}] [expr {$x + 0.13}] [expr {$vy + 0.13}]
     lappend terminals [list $x $vy $gnet $side]
+    # the unused contact of a short gate is too small alone
+    if {$l < 1.0} {
+        set f0 [expr {$y - $side * $gy0}]
+        set f1 [expr {$y - $side * ($gy1 + 0.3)}]
+        rect m1 [expr {$x - 0.2}] [expr {min($f0, $f1)}] [expr {$x + 0.2}] [expr {max($f0, $f1)}]
+    }
     return [expr {$x + $so}]
 }
 
@@ -167,7 +173,7 @@ foreach t $terminals {
     if {$side < 0} {
         rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
         square via2 $x $y 0.14
-        square m3 $x $y 0.22
+        rect m3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
         square via3 $x $y 0.16
         rect m4 [expr {$x - 0.2}] [expr {$ty - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.25}]
         square via3 $x $ty 0.16
