@@ -205,6 +205,8 @@ every channel bench, with its mismatch samples, simulates them extracted.
 | tousca_ctrl_amp | 196.0 x 108.0 | 21168 | lvt pair ABBAABBA over BAABBAAB and the stacked mirror A T B S over B S A T, each with dummies in its own ring, the MIM capacitor and zero resistor beside the output device | ctrl_potential_error (potential bench) |
 | tousca_trim_dac | 267.0 x 95.0 | 25365 | 99 equal single-finger PMOS units (the six bits, the 32-unit reference and the sink's feed) in an 11 by 9 array common-centroid about bit 0, a ring of 44 dummies, the NMOS sink row with dummies | dac_worst_step (dac bench, 10 samples a corner) |
 | tousca_comparator | 117.0 x 69.0 | 8073 | preamplifier pair ABBA with dummies, its 32 load resistor pieces interleaved ABBA, the StrongARM halves and their MIM capacitors mirror-symmetric | comparator_trip (comparator bench, 10 samples a corner) |
+| tousca_mirror | 237.9 x 58.0 | 13795 | PMOS and NMOS rows in their own rings on a channel of metal3 tracks, the pair, fold sources and mirror load each ABBA with dummies, the keep-alive row xmn_ik, xmn_k and xmn_boost at l = 16 with dummies | support_copy_gain (copy bench) |
+| tousca_bias | 168.2 x 94.0 | 15812 | xn1 in the middle of xn2's eight fingers with dummies, the PMOS mirror ABBA with dummies and the start-up devices beside it, the three resistor segments side by side | bias_drawn_final_current (start-up bench, pending) |
 
 The mirror core was drawn before the floor plan fixed the port sides. Its
 VDD and VSS come in on metal4 at the middle lines of their arrays, so that
