@@ -5,14 +5,12 @@ TOUSCA channel: power-up calibration at open WE, then 100 nA, 1 uA and 4 uA
 
 .control
 save v(out) v(buf) v(we) v(re) v(ce) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(fast) v(cmp_en)
-+ i(vwe_meter) @r.xdut.xcore.xrout1.rbody[i] i(vdd)
-+ @m.xdut.xcore.xmirror.xmn_ik.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xmirror.xmn_boost.msky130_fd_pr__nfet_01v8[id]
++ i(vwe_meter) @r.xdut.xrout1.rbody[i] i(vdd) i(vmeter_keep_alive)
 * ngspice takes the step limit from the first argument. 100 ns gave the
 * figures of a 50 ns limit within 0.01 nA at tt in 90 s instead of 166 s,
 * while 250 ns moved the pre-trim reading by 0.24 nA.
 tran 100n 1570u
-let ir = @r.xdut.xcore.xrout1.rbody[i]
+let ir = @r.xdut.xrout1.rbody[i]
 let icell = i(vwe_meter)
 let readout = v(buf) - v(out)
 
@@ -32,14 +30,15 @@ meas tran vcell_fast_end find vcell when v(fast)=0.9 fall=1
 meas tran t_charged when vcell=0.645 rise=1
 
 * pass device from enable to DONE, keep-alive sink while FAST is high, and I_K at rest
-* MP_PASS sits in the extracted core, whose devices are renumbered, so its
-* current is taken as what leaves WE: the cell current and the keep-alive sink.
-let keep_alive = @m.xdut.xcore.xmirror.xmn_ik.msky130_fd_pr__nfet_01v8[id]
-let keep_alive_fast = keep_alive + @m.xdut.xcore.xmirror.xmn_boost.msky130_fd_pr__nfet_01v8[id]
-let pass_current = icell + keep_alive_fast
-let until_done = (time ge 20u) * (time le t_done)
+* MP_PASS sits in the extracted core, so its current is taken as what leaves
+* WE: the cell current and the keep-alive sink with its FAST boost.
+let keep_alive = i(vmeter_keep_alive)
+let pass_current = icell + keep_alive
+* EN's edge couples a displacement current of under a nanosecond through the
+* gates on WE into the meter, so the window opens 50 ns after that edge ends.
+let until_done = (time ge 20.1u) * (time le t_done)
 let pass_peak = vecmax(pass_current*until_done)
-meas tran ik_fast avg keep_alive_fast from=300u to=400u
+meas tran ik_fast avg keep_alive from=300u to=400u
 meas tran ik_rest avg keep_alive from=1100u to=1120u
 meas tran ir_pre find ir when v(t4)=0.9 rise=1
 meas tran icell_pre find icell when v(t4)=0.9 rise=1

@@ -3,7 +3,6 @@
 * sar, because signoff fills in $ROOT only there.
 .include build/stdcells.spice
 .include build/tousca_core.spice
-.include circuits/tousca_top.spice
 
 * supply, references, clock and enable
 vdd vdd 0 {vdd}
@@ -13,8 +12,13 @@ rclk clk_s clk 1k
 ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
 ren en_s en 1k
 
-* channel with its user loads
-xdut vdd 0 en clk vref_we vref_re we re ce out buf cmp cmp_en fast t5 t4 t3 t2 t1 t0 tousca_top
+* channel with its user loads, the core's pairs joined as in tousca_top
+* Magic renumbers the devices of a drawn leaf, so the keep-alive sink and the
+* bias current are metered on the core's pairs instead of probed by name.
+xdut vdd 0 en clk vref_we vref_re we re ce ce gate gate casg casg buf buf out cmp cmp_en fast
++ t5 t4 t3 t2 t1 t0 ib_mir ib_mir_load we_sink tousca_core
+vmeter_bias ib_mir_load ib_mir 0
+vmeter_keep_alive we we_sink 0
 cload_out out 0 30p
 cload_buf buf 0 30p
 

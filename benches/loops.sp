@@ -13,7 +13,7 @@ vclk clk 0 0
 .include benches/held_logic.inc
 
 xdut vdd 0 en clk vref_we vref_re we re ce ce_amp gate gate_amp casg casg_out buf buf_fb out cmp
-+ cmp_en fast t5 t4 t3 t2 t1 t0 tousca_core
++ cmp_en fast t5 t4 t3 t2 t1 t0 ib_mir ib_mir we tousca_core
 xcell we re ce tousca_cell rct_we={rct_we}
 cload_out out 0 30p
 cload_buf buf 0 30p

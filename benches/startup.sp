@@ -2,7 +2,6 @@ TOUSCA bias start-up as the supply ramps with EN tied high
 
 .include build/stdcells.spice
 .include build/tousca_core.spice
-.include circuits/tousca_top.spice
 .include benches/leaves.inc
 .include benches/cell.inc
 
@@ -23,7 +22,16 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-xdut vdd 0 en clk vref_we vref_re we re ce out buf cmp cmp_en fast t5 t4 t3 t2 t1 t0 tousca_top
+* the core's pairs joined as in tousca_top, with the copy support's 1 uA bias
+* metered on its pair, because Magic renumbers the drawn bias's devices
+xdut vdd 0 en clk vref_we vref_re we re ce ce gate gate casg casg buf buf out cmp cmp_en fast
++ t5 t4 t3 t2 t1 t0 ib_mir ib_mir_load we tousca_core
+vmeter_bias ib_mir_load ib_mir 0
+
+* The metered current includes the load's gate currents, which the trapezoidal
+* rule leaves ringing by a few percent from step to step after the ramp; Gear's
+* rule does not.
+.option method=gear
 xcell we re ce tousca_cell rct_we=1e12
 cload_out out 0 30p
 cload_buf buf 0 30p
@@ -32,10 +40,10 @@ cload_buf buf 0 30p
 * bias current from a 1% band around its final value, and is zero when the
 * current has already settled as the ramp ends.
 .control
-save v(vdd) @m.xdut.xcore.xbias.xo5.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) i(vmeter_bias)
 let tstop = ramp_end + 300u
 tran 100n $&tstop
-let ibias = @m.xdut.xcore.xbias.xo5.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vmeter_bias)
 let final = ibias[length(ibias)-1]
 let band = abs(ibias/final - 1)
 let settle = 0

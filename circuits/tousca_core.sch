@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {ports} -800 -140 0 0 0.4 0.4 {}
+T {IB_MIR and WE_SINK pairs: a bench meters the bias and keep-alive currents there} -800 800 0 0 0.4 0.4 {}
 C {iopin.sym} -700 -80 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {iopin.sym} -700 -50 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {ipin.sym} -700 -20 0 0 {name=p3 lab=EN sim_pinnumber=3}
@@ -31,6 +32,9 @@ C {ipin.sym} -700 580 0 0 {name=p23 lab=TRIM3 sim_pinnumber=23}
 C {ipin.sym} -700 610 0 0 {name=p24 lab=TRIM2 sim_pinnumber=24}
 C {ipin.sym} -700 640 0 0 {name=p25 lab=TRIM1 sim_pinnumber=25}
 C {ipin.sym} -700 670 0 0 {name=p26 lab=TRIM0 sim_pinnumber=26}
+C {opin.sym} -700 700 0 0 {name=p27 lab=IB_MIR sim_pinnumber=27}
+C {ipin.sym} -700 730 0 0 {name=p28 lab=IB_MIR_LOAD sim_pinnumber=28}
+C {iopin.sym} -700 760 0 0 {name=p29 lab=WE_SINK sim_pinnumber=29}
 T {enable and FAST complements} 1200 -220 0 0 0.4 0.4 {}
 C {sky130_stdcells/inv_2.sym} 1300 -100 0 0 {name=xinv_en VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1260 -100 0 0 {name=l1 sig_type=std_logic lab=EN}
@@ -48,7 +52,7 @@ C {lab_pin.sym} 80 -100 0 1 {name=l9 sig_type=std_logic lab=ib_ctrl}
 C {lab_pin.sym} 80 -80 0 1 {name=l10 sig_type=std_logic lab=ib_we}
 C {lab_pin.sym} 80 -60 0 1 {name=l11 sig_type=std_logic lab=ib_buf}
 C {lab_pin.sym} 80 -40 0 1 {name=l12 sig_type=std_logic lab=ib_cmp}
-C {lab_pin.sym} 80 -20 0 1 {name=l13 sig_type=std_logic lab=ib_mir}
+C {lab_pin.sym} 80 -20 0 1 {name=l13 sig_type=std_logic lab=IB_MIR}
 C {lab_pin.sym} 80 0 0 1 {name=l14 sig_type=std_logic lab=ib_dac}
 C {tousca_ctrl_amp.sym} 400 -100 0 0 {name=xctrl}
 C {lab_pin.sym} 320 -100 0 0 {name=l15 sig_type=std_logic lab=VDD}
@@ -76,8 +80,8 @@ C {lab_pin.sym} -80 270 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 290 0 0 {name=l35 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -80 310 0 0 {name=l36 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -80 330 0 0 {name=l37 sig_type=std_logic lab=FAST}
-C {lab_pin.sym} -80 350 0 0 {name=l38 sig_type=std_logic lab=ib_mir}
-C {lab_pin.sym} -80 370 0 0 {name=l39 sig_type=std_logic lab=WE}
+C {lab_pin.sym} -80 350 0 0 {name=l38 sig_type=std_logic lab=IB_MIR_LOAD}
+C {lab_pin.sym} -80 370 0 0 {name=l39 sig_type=std_logic lab=WE_SINK}
 C {lab_pin.sym} -80 390 0 0 {name=l40 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 80 250 0 1 {name=l41 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 80 270 0 1 {name=l42 sig_type=std_logic lab=CASG_OUT}
@@ -105,7 +109,7 @@ C {lab_pin.sym} 720 270 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 290 0 0 {name=l54 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 720 310 0 0 {name=l55 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 720 330 0 0 {name=l56 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 720 350 0 0 {name=l57 sig_type=std_logic lab=ib_mir}
+C {lab_pin.sym} 720 350 0 0 {name=l57 sig_type=std_logic lab=IB_MIR_LOAD}
 C {lab_pin.sym} 720 370 0 0 {name=l58 sig_type=std_logic lab=TRIM5}
 C {lab_pin.sym} 720 390 0 0 {name=l59 sig_type=std_logic lab=TRIM4}
 C {lab_pin.sym} 720 410 0 0 {name=l60 sig_type=std_logic lab=TRIM3}
