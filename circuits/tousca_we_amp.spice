@@ -12,11 +12,11 @@ xcasc_bias casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1
 * input pair
 xin_we fold_we WE tail VSS sky130_fd_pr__nfet_01v8 w=256 l=4 nf=32 ad=39.44 as=39.44 pd=281.86 ps=281.86 $ weak inversion, 1024 um2 for flicker noise and offset
 xin_ref fold_ref VREF_WE tail VSS sky130_fd_pr__nfet_01v8 w=256 l=4 nf=32 ad=39.44 as=39.44 pd=281.86 ps=281.86 $ matches xin_we
-xtail tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=38 l=10 nf=76 ad=5.65 as=5.65 pd=61.62 ps=61.62 $ 76 units, 19 uA, leaves the cascodes 1.6 uA at tt and 0.5 uA at ss_cold
+xtail tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=28.5 l=10 nf=57 ad=4.28 as=4.28 pd=46.61 ps=46.61 $ 57 units, 14.25 uA, the pair's gm sets the open-WE crossover against the cell's 16 kHz zero
 
 * folding sources and cascodes
-xfold_we fold_we IB VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=4 nf=45 ad=27.26 as=27.26 pd=201.63 ps=201.63 $ 45 units, 11 uA
-xfold_ref fold_ref IB VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=4 nf=45 ad=27.26 as=27.26 pd=201.63 ps=201.63 $ matches xfold_we
+xfold_we fold_we IB VDD VDD sky130_fd_pr__pfet_01v8 w=136 l=4 nf=34 ad=20.88 as=20.88 pd=154.44 ps=154.44 $ 34 units, 8.5 uA, leaves the cascodes 1.4 uA at tt
+xfold_ref fold_ref IB VDD VDD sky130_fd_pr__pfet_01v8 w=136 l=4 nf=34 ad=20.88 as=20.88 pd=154.44 ps=154.44 $ matches xfold_we
 xcasc_we mirror casc_p fold_we VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, small VDSsat for GATE swing up
 xcasc_ref GATE casc_p fold_ref VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xcasc_we
 
@@ -37,7 +37,7 @@ xreplica_flat replica_sink flat_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 
 xshift_src shift_feed IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ four units, 1 uA
 xshift_on clamp_bias FASTB shift_feed VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 1 uA while FAST is high
 xshift clamp_bias clamp_bias replica VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift, 1 uA at the density of xclamp
-xclamp VDD clamp_bias GATE VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 12 times xshift, above the 11 uA pull-down of the amplifier
+xclamp VDD clamp_bias GATE VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 12 times xshift, above the 8.5 uA pull-down of the amplifier
 
 * clamp current, VGS over R
 * The replica runs mostly on VGS over R, which stays within 2% over tt, ss_cold
