@@ -46,9 +46,9 @@ we_pm_deg, open WE         52.9        46.4        63.1        55.8
 WE crossover, open WE      18.1 kHz    14.3 kHz    23.7 kHz    18.0 kHz
 tone_1k_na (psr)           0.156                   0.162
 error_mv (potential)                               0.018
-pass_peak_ua (channel)                             26.8
-fast_end_error_mv                                  -0.065
-calibrated_ms                                      0.814
+pass_peak_ua (channel)                             26.8        23.8
+fast_end_error_mv                                  -0.065      -0.100
+calibrated_ms                                      0.814       0.814
 =========================  ==========  ==========  ==========  ==========
 
 At ff_hot attempt 2 gave 68.9 degrees at open WE (loops) and 245 pA of input
