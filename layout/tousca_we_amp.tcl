@@ -263,7 +263,7 @@ foreach y [list $py0 $py1] pattern [list $row_a $row_b] r {0 1} {
     }
 }
 tap_ring p {*}$pring
-ring_tie VSS $xg [expr {$py1 - 5.1}]
+ring_tie VSS $xg [expr {$py1 - 5.25}]
 rect m1 [expr {$xg - 0.115}] [lindex $tring 3] [expr {$xg + 0.115}] [lindex $pring 1]
 
 # small NMOS devices
