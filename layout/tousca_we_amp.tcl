@@ -121,6 +121,7 @@ proc small_row {pol x0 y devices below above} {
             dict lappend reach b:$d [expr {$x + $so}]
             dict lappend reach a:$g $x
         }
+        # an lvt device keeps its 2 um from the next one too, for the implant
         set lprev $l
         if {[string match *lvt $gen]} { set lprev [expr {$l + 1.4}] }
     }
@@ -189,8 +190,6 @@ proc ring_tie {net xr y} {
     via1_strip $xr [expr {$y - 0.2}] [expr {$y + 0.2}]
     tie_bus $net [expr {$y - 0.3}] [expr {$y + 0.3}]
 }
-
-set x_right_strap(FASTB) 0.0
 
 # tail and bias_n units
 # w = 0.5, l = 10 fingers: T = xtail, N = xbias_n, R = xreplica_sink, with
@@ -407,11 +406,11 @@ foreach y [list $fy0 $fy1] pattern [list $row_a $row_b] r {0 1} {
 }
 tap_ring n {*}$fring
 
-set height [expr {[lindex $fring 3] + 5.0}]
+set height [expr {ceil(([lindex $fring 3] + 5.0) * 2.0) / 2.0}]
 
-# clamp current resistor and capacitor
+# clamp current resistor
 # Eleven l = 125 segments in series from flat_top (top of the first) down to
-# VSS (bottom of the last), and the 1 pF MIM above them on flat_drive.
+# VSS (bottom of the last), left of the strap channel.
 
 set rx 3.0
 set rmid [expr {$ty0 + 66.0}]
@@ -433,27 +432,30 @@ set ybot [expr {$rmid - 63.5}]
 rect m1 [expr {$xend - 0.3}] 1.0 [expr {$xend + 0.3}] $ybot
 stack4 [expr {$xend - 1.0}] 0.6 [expr {$xend + 1.0}] 2.2
 
-set mx 14.5
-set my [expr {$ytop + 18.0}]
+# The MIM sits right of the replica, clear of the rows' tracks. Its bottom
+# plate (VSS) and top plate (flat_drive) reach their straps on metal2 at
+# ry - 3 and ry + 3, where the replica row has no metal2.
+set mx [expr {max($nend, $send) + 40.0}]
+set my $ry
 place xflat_cc sky130_fd_pr__cap_mim_m3_1 $mx $my {w 22 l 22}
-# bottom plate out to the VSS strap, top plate up to flat_drive
-rect m3 [expr {$mx + 11.0}] [expr {$my - 1.0}] [expr {$mx + 14.0}] [expr {$my + 1.0}]
-rect m2 [expr {$mx + 12.0}] [expr {$my - 1.0}] [expr {$sx(VSS) + 2.0}] [expr {$my + 1.0}]
-via_fill via2 [expr {$mx + 12.0}] [expr {$my - 1.0}] [expr {$mx + 14.0}] [expr {$my + 1.0}]
-tie_bus VSS [expr {$my - 1.0}] [expr {$my + 1.0}]
-set ym4 [expr {$my + 15.0}]
-rect m4 [expr {$mx - 1.0}] [expr {$my + 8.0}] [expr {$mx + 1.0}] [expr {$ym4 + 1.0}]
-stack4 [expr {$mx - 1.0}] [expr {$ym4 - 1.0}] [expr {$mx + 1.0}] [expr {$ym4 + 1.0}]
-rect m2 [expr {$mx - 1.0}] [expr {$ym4 - 1.0}] [expr {$sx(flat_drive) + 2.0}] [expr {$ym4 + 1.0}]
-tie_bus flat_drive [expr {$ym4 - 1.0}] [expr {$ym4 + 1.0}]
-set height [expr {max($height, $ym4 + 6.0)}]
+set yb [expr {$my - 3.0}]
+rect m3 [expr {$mx - 15.0}] [expr {$yb - 1.0}] [expr {$mx - 11.5}] [expr {$yb + 1.0}]
+via_fill via2 [expr {$mx - 15.0}] [expr {$yb - 1.0}] [expr {$mx - 13.0}] [expr {$yb + 1.0}]
+rect m2 $sx(VSS) [expr {$yb - 0.3}] [expr {$mx - 13.0}] [expr {$yb + 0.3}]
+tie_bus VSS [expr {$yb - 0.3}] [expr {$yb + 0.3}]
+set yt [expr {$my + 3.0}]
+rect m4 [expr {$mx - 17.0}] [expr {$yt - 1.0}] [expr {$mx - 8.0}] [expr {$yt + 1.0}]
+foreach layer {m2 m3} { rect $layer [expr {$mx - 17.0}] [expr {$yt - 1.0}] [expr {$mx - 15.0}] [expr {$yt + 1.0}] }
+foreach via {via2 via3} { via_fill $via [expr {$mx - 17.0}] [expr {$yt - 1.0}] [expr {$mx - 15.0}] [expr {$yt + 1.0}] }
+rect m2 $sx(flat_drive) [expr {$yt - 0.3}] [expr {$mx - 16.0}] [expr {$yt + 0.3}]
+tie_bus flat_drive [expr {$yt - 0.3}] [expr {$yt + 0.3}]
 
-# right side: FAST and FASTB straps, then the pin column
+# FAST and FASTB straps at the right, then the pin column
 
 set xr0 [expr {max($xright, [lindex $fring 2], [lindex $sring 2], [lindex $nring 2]) + 2.0}]
 set xfastb $xr0
 set xfast [expr {$xr0 + 2.6}]
-set width [expr {$xfast + 2.0 + 4.0}]
+set width [expr {ceil(($xfast + 6.0) * 2.0) / 2.0}]
 set pin_x [expr {$width - 2.0}]
 
 foreach row [list [list $nreach $nbelow $nabove] [list $sreach $sbelow $sabove]] {
@@ -472,7 +474,7 @@ foreach net {FAST FASTB} x [list $xfast $xfastb] {
 # FAST and FASTB leave through the gap between the replica and the NMOS row
 set yfast [expr {[lindex $nring 3] + 2.0}]
 set yfastb [expr {[lindex $nring 3] + 3.4}]
-rect m3 $xfast [expr {$yfast - 0.4}] [expr {$xfast + 2.0}] [expr {[dict get $sabove FAST] + 0.3}]
+rect m3 $xfast [expr {[dict get $nabove FAST] - 0.3}] [expr {$xfast + 2.0}] [expr {[dict get $sabove FAST] + 0.3}]
 rect m3 $xfastb [expr {[dict get $nabove FASTB] - 0.3}] [expr {$xfastb + 2.0}] [expr {[dict get $sabove FASTB] + 0.3}]
 foreach net {FAST FASTB} x [list $xfast $xfastb] y [list $yfast $yfastb] {
     rect m2 $x [expr {$y - 0.3}] $width [expr {$y + 0.3}]
@@ -480,8 +482,6 @@ foreach net {FAST FASTB} x [list $xfast $xfastb] y [list $yfast $yfastb] {
     via_fill via2 $pin_x [expr {$y - 0.3}] $width [expr {$y + 0.3}]
     rect m3 $pin_x [expr {$y - 0.3}] $width [expr {$y + 0.3}]
 }
-# FAST's strap starts below the NMOS row's FAST track, FASTB's at its own
-rect m3 $xfast [expr {[dict get $nabove FAST] - 0.3}] [expr {$xfast + 2.0}] $yfast
 foreach net {IB EN} {
     set y [dict get $sabove $net]
     rect via2 [expr {$width - 1.5}] [expr {$y - 0.14}] [expr {$width - 0.5}] [expr {$y + 0.14}]
