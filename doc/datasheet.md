@@ -228,9 +228,10 @@ there needs filtering before the ADC.
 
 ![The drawn leaves](drawn_leaves.png)
 
-The four drawn leaves as Magic writes them, at one scale: the mirror core
-(116.8 by 72.0 um), the control amplifier (196.0 by 108.0 um), the trim DAC
-(267.0 by 95.0 um) and the comparator (117.0 by 69.0 um).
+The five drawn leaves as Magic writes them, at one scale: the mirror core
+(116.8 by 72.0 um), the control amplifier (196.0 by 108.0 um), the WE
+amplifier (293.0 by 144.5 um), the trim DAC (267.0 by 95.0 um) and the
+comparator (117.0 by 69.0 um).
 
 ## Model
 
@@ -284,5 +285,5 @@ project row is met in the CI run. The crossing corners (fast and hot at low
 supply, and the passives against the transistors) were run outside CI with
 `make crossings`, the DAC's and the comparator's own rows among them, and
 every row was met there (doc/crossings.rst). Noise, supply current and the
-model were not run at the crossings. The WE amplifier, the buffer, the copy
-support and the bias are not drawn yet.
+model were not run at the crossings. The buffer, the copy support and the
+bias are not drawn yet.
