@@ -98,8 +98,8 @@ proc tracks_above {y w nets} {
 
 # A row of small devices. Each entry is {name gen w l fingers source drain
 # gate}; the fingers of one device sit at a pitch of l + 1 and devices are
-# 0.6 um further apart, lvt ones 2 um. Returns the x reach of every net's
-# connections, keyed by the track dictionaries.
+# 0.6 um further apart, lvt ones 2 um. Returns the x of every connection,
+# under b:NET for the strips and a:NET for the gates, and the row's end.
 proc small_row {pol x0 y devices below above} {
     set x $x0
     set lprev ""
