@@ -410,7 +410,7 @@ set height [expr {ceil(([lindex $fring 3] + 5.0) * 2.0) / 2.0}]
 
 # clamp current resistor
 # Eleven l = 125 segments in series from flat_top (top of the first) down to
-# VSS (bottom of the last), left of the strap channel.
+# VSS (bottom of the last), left of the strap channel in a VSS ring.
 
 set rx 3.0
 set rmid [expr {$ty0 + 66.0}]
@@ -431,6 +431,8 @@ set xend [expr {$rx + 25.0}]
 set ybot [expr {$rmid - 63.5}]
 rect m1 [expr {$xend - 0.3}] 1.0 [expr {$xend + 0.3}] $ybot
 stack4 [expr {$xend - 1.0}] 0.6 [expr {$xend + 1.0}] 2.2
+# VSS ring, which the VSS end crosses at the bottom
+tap_ring p 0.6 [expr {$rmid - 66.0}] [expr {$xend + 2.4}] [expr {$rmid + 66.0}]
 
 # The MIM sits right of the replica, clear of the rows' tracks. Its bottom
 # plate (VSS) and top plate (flat_drive) reach their straps on metal2 at
