@@ -92,7 +92,7 @@ records: all
 	signoff sim signoff/tousca.toml model --corner $(RECORD_CORNERS) --samples 0 \
 	  --out build/records/model > build/records/model.log 2>&1
 	tclsh scripts/split_supply.tcl build/tousca_core.spice build/records/tousca_core_split.spice
-	for bench in transfer_sweep psr_sweep supply_split reference_tone offset_drift; do \
+	for bench in transfer_sweep psr_sweep supply_split psr_band_split reference_tone offset_drift; do \
 	  signoff sim benches/records.toml $$bench --corner $(RECORD_CORNERS) --samples 0 \
 	    --out build/records/$$bench > build/records/$$bench.log 2>&1 || exit 1; \
 	done
