@@ -49,7 +49,7 @@ foreach block $blocks
   set place = "$&next"
   if $place eq 11
     alter vdd acmag=20m
-    alter v.xdut.vsupply_buffer acmag=-20m
+    alter v.xdut.vsupply_buffer acmag=20m
   else
     alter v.xdut.vsupply_$block acmag=20m
   end
