@@ -9,7 +9,7 @@ SAR_SOURCES := logic/tousca_sar.sv logic/tousca_sar_cosim.sv
 
 .PHONY: all clean crossings
 # drawn leaves, each from its own script layout/NAME.tcl
-LEAVES := tousca_mirror_core tousca_ctrl_amp tousca_trim_dac tousca_comparator
+LEAVES := tousca_mirror_core tousca_ctrl_amp tousca_buffer tousca_trim_dac tousca_comparator
 LEAF_GDS := $(patsubst %,build/layout/%.gds,$(LEAVES))
 
 all: $(COSIM) build/stdcells.spice build/tousca_core.spice $(LEAF_GDS) \
