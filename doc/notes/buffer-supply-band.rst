@@ -51,10 +51,51 @@ than the whole channel's peak, because the two parts partly cancel there. The
 sweep was not yet read with BUF and OUT apart at ss_cold and ff_hot, and the
 buffer's current was taken at tt only, and the standby bench was not run.
 
-Note that the phase margin is not the whole story for this loop. A sweep of
-the loops bench's loop gain at tt and 650 kOhm gave a gain of -6.3 dB where
-the phase reaches -180 degrees (1.12 MHz), which is a small gain margin. The
-gain falls only about 3 dB from the crossover (294 kHz) to twice the
-crossover, which is the loops bench's peak_beyond_db of about -3 dB.
-Raising the cascode's transconductance or trimming the gate capacitor is
-the next step. The drawn and extracted buffer was not run.
+Note that the phase margin is not the whole story for this loop. Its gain
+margin, read from the loops bench's loop gain where the phase reaches -180
+degrees, is about 7 dB, and a margin of 10 dB or more is the aim. The gain
+falls only about 3 dB from the crossover to twice the crossover, which is the
+loops bench's peak_beyond_db of about -3 dB. This is still open.
+
+A short search over the compensation did not reach 10 dB with the phase margin
+kept. The figures are from the schematic at tt and 650 kOhm (loops bench, with
+the loop gain also read at -180 degrees), with the other drawn leaves
+extracted.
+
+| Change | buffer_pm_deg | Gain margin | At |
+|---|---|---|---|
+| none | 84.8 deg | 7.0 dB | 1.02 MHz |
+| cascodes w = 8 | 84.3 deg | 7.4 dB | 1.05 MHz |
+| cascodes w = 16 | 83.8 deg | 7.6 dB | 1.06 MHz |
+| xgate 0.5 pF | 91.7 deg | 5.5 dB | 1.34 MHz |
+| xgate 2 pF | 70.7 deg | 8.4 dB | 770 kHz |
+| xgate 4 pF | 53.6 deg | 9.7 dB | 575 kHz |
+| xgate 3 pF, cascodes w = 16 | 60.9 deg | 9.8 dB | 674 kHz |
+| xmiller 5 pF | 90.9 deg | 6.7 dB | 1.03 MHz |
+| xmiller 5 pF, xgate 3 pF | 72.7 deg | 9.2 dB | 657 kHz |
+| 20 um res_high_po in series with xmiller | 87.9 deg | 6.3 dB | 997 kHz |
+
+A larger gate capacitor trades phase margin for gain margin almost one for
+one, and a wider cascode adds well under 1 dB. The gate capacitor between 2
+and 3 pF with a wider cascode is the nearest, but neither its supply band nor
+the other corners were run, so the circuit was left as attempt 2. Without a
+change the margin is 6.9 dB at tt, 6.5 dB at ss_cold and 7.6 dB at ff_hot
+(extracted buffer, same reading).
+
+Drawn and extracted buffer
+--------------------------
+
+The buffer is drawn in layout/tousca_buffer.tcl. With its extraction (parasitics
+"c") in signoff/tousca.toml, the psr and loops benches gave the following
+figures (rct_we = 650 kOhm for psr, the lowest of the four cell resistances for
+the margin, which is the buffer_amp_stability row of
+signoff/tousca_buffer.toml).
+
+| Corner | band_max_na | band_peak_khz | tone_1k_na | buffer_pm_deg (lowest) |
+|---|---|---|---|---|
+| tt | 10.2 nA | 39.8 kHz | 0.17 nA | 81.3 deg |
+| ss_cold | 8.9 nA | 31.6 kHz | 0.19 nA | 85.0 deg |
+| ff_hot | 10.8 nA | 39.8 kHz | 0.09 nA | 79.0 deg |
+
+The buffer's own share (psr_band_split, tt, extracted) is 4.6 nA at 794 kHz,
+against 4.1 nA on the schematic.
