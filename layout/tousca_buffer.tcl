@@ -143,7 +143,6 @@ set s_en 99.4; set s_vdd 101.5
 
 set y1 7.5
 set ring1 {6.7 5.0 49.6 10.0}
-set t1 {nbias 11.3 buf 12.3 tail 13.3}
 matched_row sky130_fd_pr__nfet_01v8 n 2 4 5.2 10.0 $y1 {D S S N T S S D} \
     [list S [list xsink 11.3 $y_vss 12.3] N [list xdiode_n 11.3 $y_vss 11.3] \
          T [list xtail 11.3 $y_vss 13.3]] {6.7 49.6} xunit
