@@ -187,7 +187,7 @@ so that it draws only leakage. The preamplifier pair gives OUT a kick of about
 
 ## Layout
 
-Four leaves are drawn, each by a short Magic script of its own
+Five leaves are drawn, each by a short Magic script of its own
 (`layout/NAME.tcl`) from the kit's device generators, one finger per instance
 where two devices interleave. The scripts share a few painting procedures in
 `layout/paint.tcl`. Each new leaf labels its ports on metal3 at the edge that
@@ -203,6 +203,7 @@ every channel bench, with its mismatch samples, simulates them extracted.
 |---|---|---|---|---|
 | tousca_mirror_core | 116.8 x 72.0 | 8410 | MP_PASS and MP_COPY ABBA over BAAB in four rows, the NMOS mirror and its cascodes as two common-centroid groups in guard rings, equal source straps | core_copy_gain (copy bench) |
 | tousca_ctrl_amp | 196.0 x 108.0 | 21168 | lvt pair ABBAABBA over BAABBAAB and the stacked mirror A T B S over B S A T, each with dummies in its own ring, the MIM capacitor and zero resistor beside the output device | ctrl_potential_error (potential bench) |
+| tousca_buffer | 186.0 x 60.0 | 11160 | NMOS pair, lvt cascodes and lvt PMOS loads each ABBA with dummies in its own ring, the NMOS unit cells (sink, tail, diode) in one row with dummies, the two MIM capacitors beside the output device | buffer_amp_stability (loops bench) |
 | tousca_trim_dac | 267.0 x 95.0 | 25365 | 99 equal single-finger PMOS units (the six bits, the 32-unit reference and the sink's feed) in an 11 by 9 array common-centroid about bit 0, a ring of 44 dummies, the NMOS sink row with dummies | dac_worst_step (dac bench, 10 samples a corner) |
 | tousca_comparator | 117.0 x 69.0 | 8073 | preamplifier pair ABBA with dummies, its 32 load resistor pieces interleaved ABBA, the StrongARM halves and their MIM capacitors mirror-symmetric | comparator_trip (comparator bench, 10 samples a corner) |
 
@@ -210,7 +211,7 @@ The mirror core was drawn before the floor plan fixed the port sides. Its
 VDD and VSS come in on metal4 at the middle lines of their arrays, so that
 MP_PASS and MP_COPY see the same source resistance (about 4.4 Ohm each by a
 hand estimate), and its floor plan and strap estimate are in
-doc/mirror_core_layout.rst. The WE amplifier, the buffer, the copy support
+doc/mirror_core_layout.rst. The WE amplifier, the copy support
 (`tousca_mirror`) and the bias are still schematics, and the nets that run
 between leaves in the top assembly (CE to the cell-short switch and the pad,
 BUF to the comparator and the pad) keep their estimated wire loads in
@@ -231,7 +232,7 @@ The picture is drawn from the built GDS by `make doc/drawn_leaves.png`
 | model/ | the channel's Verilog-A model and the block decks that its fit runs |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the search logic |
 | benches/ | one ngspice deck per bench, the Tcl command benches (model, sar_bench, sar_reset, flow), the cell model, the crossing corners and the record decks |
-| signoff/ | `tousca.toml` for the channel, a configuration for each drawn leaf (`tousca_mirror_core.toml`, `tousca_ctrl_amp.toml`, `tousca_trim_dac.toml`, `tousca_comparator.toml`), the copied limits and `pending` |
+| signoff/ | `tousca.toml` for the channel, a configuration for each drawn leaf (`tousca_mirror_core.toml`, `tousca_ctrl_amp.toml`, `tousca_buffer.toml`, `tousca_trim_dac.toml`, `tousca_comparator.toml`), the copied limits and `pending` |
 | scripts/ | Tcl that reads logs and reports (model fit, search logic, reset test, flow, records), the record and curve scripts, the standard-cell extraction and the layout picture script |
 | tests/ | a tcltest file per script, test inputs, and the planted faults: the cascode amplifier's inputs swapped, the bias start-up device's gate on the wrong net, trim DAC bit 3 drawn and netlisted a unit short, one MP_COPY finger drawn as MP_PASS, and the trim code left out of the search logic's reset |
 | doc/ | the datasheet with its curves, `design_review.rst`, the records, the crossing corners, the core's floor plan, the picture of the drawn leaves and short notes on design failures met on the way |
