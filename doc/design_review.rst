@@ -215,6 +215,20 @@ the buffer's redesign and has no row yet.
        allowed on each reference and on both, from a run that puts a tone on
        each.
      - the datasheet, record reference_tone
+   * - 22
+     - Above the buffer's gain-bandwidth BUF followed the supply, because the
+       Miller capacitor held the output device's gate to BUF. At tt 17.3 mV of
+       a 20 mV tone at 250 kHz reached BUF while OUT was held by its 30 pF,
+       so BUF - OUT read 89.5 nA (94.9 nA at 316 kHz in the new sweep).
+     - the readout open to the shared supply from about 20 kHz to 3 MHz
+     - The Miller current returns through an lvt NMOS cascode above the
+       input device, and the output device's gate sees a capacitor to VDD
+       only, so it follows the supply above the loop's bandwidth. The
+       buffer's own share of the band is about 4 to 6 nA. The whole-channel
+       figure (10.8 nA at ff_hot) is now a true cell current from the control
+       amplifier and stays on the pending list.
+     - supply_band (psr bench, 10 Hz to 10 MHz); record psr_band_split;
+       note buffer-supply-band
    * - 23
      - ``make records`` failed on a clean clone, because the calibration sweep
        wrote its data before the folder was made.
