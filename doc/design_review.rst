@@ -224,9 +224,10 @@ the buffer's redesign and has no row yet.
      - The Miller current returns through an lvt NMOS cascode above the
        input device, and the output device's gate sees a capacitor to VDD
        only, so it follows the supply above the loop's bandwidth. The
-       buffer's own share of the band is about 4 to 6 nA. The whole-channel
-       figure (10.8 nA at ff_hot) is now a true cell current from the control
-       amplifier and stays on the pending list.
+       buffer's own share of the band is about 4 to 6 nA. With the buffer
+       alone drawn the channel read 10.8 nA at 40 kHz (ff_hot), a true cell
+       current from the control amplifier. With every leaf drawn it reads
+       14.5 nA at 794 kHz (ss_cold), and the row stays on the pending list.
      - supply_band (psr bench, 10 Hz to 10 MHz); record psr_band_split;
        note buffer-supply-band
    * - 23
