@@ -32,18 +32,24 @@ application circuit, its curves and the model's parameters.
 
 ## Results
 
-The mirror core, the control amplifier, the trim DAC and the comparator are
-drawn, and every channel bench simulates their extracted netlists (capacitance
-only) inside the whole channel. The WE amplifier, the buffer, the copy support
-and the bias stay schematics, with estimated wire loads on the nets between
-leaves. In the table, "extracted leaves" means exactly that mix. The figures
-come from one CI run of `bash .ci/run` on a clean clone of commit d6b8f56 with
-HOME unset, that is `signoff run` on each of the five configurations in
+Every leaf of the channel is now drawn: the mirror core, the control
+amplifier, the WE amplifier, the copy support, the buffer, the bias, the trim
+DAC and the comparator. Every channel bench simulates their extracted netlists
+(capacitance only) inside the whole channel, and only the top assembly (the
+readout resistor, the cell-short switch, the enable inverters and the wires
+between leaves, with estimated loads) stays a schematic.
+
+The table below was taken from one CI run of `bash .ci/run` on a clean clone
+of commit d6b8f56 with HOME unset, when only the mirror core, the control
+amplifier, the trim DAC and the comparator were drawn; there "extracted
+leaves" means that mix. It is `signoff run` on each configuration in
 `signoff/`, with ngspice on the kit's models, at the corners tt (27 C, 1.8 V),
 ss_cold (ss, -40 C, 1.7 V, high resistors and capacitors) and ff_hot (ff,
 85 C, 1.9 V, low). Each figure is the worst over the corners and cell currents
-that its row covers. Mismatch rows use signoff's fixed seeds. Every
-configuration ended SIGNOFF PASS, and the five planted faults were caught.
+that its row covers. Mismatch rows use signoff's fixed seeds. The rows that
+the last four leaves changed or added were read from the sign-off run of the
+channel configuration on a clean clone of commit 314b9b7, with every leaf
+extracted, and are given after the table.
 
 | Row | What | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
