@@ -100,6 +100,24 @@ extracted, and are given after the table.
 | flow_setup_slack_slow, _fast | Worst setup slack | 0 ns at least | 20.16, 20.03 ns | slow, fast | routed logic | met |
 | flow_hold_slack_slow, _fast | Worst hold slack | 0 ns at least | 0.53, 0.13 ns | slow, fast | routed logic | met |
 
+With every leaf drawn and extracted (the channel configuration's sign-off run
+on a clean clone of commit 314b9b7), every row of the table above held except
+the ones below, and the new rows read as follows.
+
+| Row | What | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| supply_band | Largest input-referred current from 20 mV on VDD, 10 Hz to 10 MHz, 1 uA (project row) | 10 nA at most | 14.5 nA | ss_cold, 794 kHz | every leaf extracted | pending |
+| supply_current | Supply current at 4 uA | 100 uA at most | 57.6 uA | tt | every leaf extracted | met |
+| supply_current_budget | The same against the channel's own budget (project row, now 59 uA) | 59 uA at most | 57.6 uA | tt | every leaf extracted | met |
+| we_loop_stability | WE loop phase margin | 45 deg at least | 55.1 deg | ss_cold, open | every leaf extracted | met |
+| buffer_stability | Buffer phase margin | 45 deg at least | 79.0 deg | ff_hot, open | every leaf extracted | met |
+| noise | Input-referred noise, 1 Hz to 1 kHz, .noise estimate (stretch) | 250 pA at most | 240 pA | ff_hot | every leaf extracted | met |
+
+The planted fault with the cascode amplifier's inputs swapped is no longer
+caught: the copy gain error settles at +2.3 to +2.5%, inside its 3%, and the
+fault stands on the pending list as a listed miss. The buffer's own share of
+the band is about 4.6 nA (record psr_band_split, tt, extracted buffer).
+
 The channel bench also prints the trim code it settled on and the WE current's
 distance from its final value at the first trial: 0.26 nA at ff_hot, 0.78 nA
 at tt and 1.03 nA at ss_cold. The offset budget carries 1 nA for it, so the
