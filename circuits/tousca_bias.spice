@@ -40,18 +40,34 @@ xp3 vc pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xnc vc vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W/L 1/8 puts vc about 0.25 V above the output gates
 
+* The output sinks' gates take nl through a 374 kOhm filter, eight
+* res_high_po segments of w = 0.35, l = 46 (46.7 kOhm each at tt), against
+* the sinks' own gate capacitance of about 1.1 pF: a pole near 400 kHz. The
+* diode node nl carries the supply through the drain capacitance of xn2
+* (pg follows VDD), and above 300 kHz the sinks then carried it into the
+* buffer's and the control amplifier's tails. No DC current flows in the
+* filter, so it moves no bias current.
+xf1 nl f1 VSS sky130_fd_pr__res_high_po w=0.35 l=46
+xf2 f1 f2 VSS sky130_fd_pr__res_high_po w=0.35 l=46
+xf3 f2 f3 VSS sky130_fd_pr__res_high_po w=0.35 l=46
+xf4 f3 f4 VSS sky130_fd_pr__res_high_po w=0.35 l=46
+xf5 f4 f5 VSS sky130_fd_pr__res_high_po w=0.35 l=46
+xf6 f5 f6 VSS sky130_fd_pr__res_high_po w=0.35 l=46
+xf7 f6 f7 VSS sky130_fd_pr__res_high_po w=0.35 l=46
+xf8 f7 nlf VSS sky130_fd_pr__res_high_po w=0.35 l=46
+
 * output sinks, 1 uA each, cascoded
-xo1 o1 nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xo1 o1 nlf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc1 IB_CTRL vc o1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xo2 o2 nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xo2 o2 nlf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc2 IB_WE vc o2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xo3 o3 nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xo3 o3 nlf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc3 IB_BUF vc o3 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xo4 o4 nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xo4 o4 nlf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc4 IB_CMP vc o4 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xo5 o5 nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xo5 o5 nlf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc5 IB_MIR vc o5 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xo6 o6 nl VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xo6 o6 nlf VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
 * 80 nA, the trim DAC's reference leg itself. The width was set by simulation,
 * because one narrow finger carries less per square than xn1's wide finger.
 xc6 IB_DAC vc o6 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -169,3 +169,156 @@ proc pin {name layer x0 y0 x1 y1 index} {
     label $name c $layer
     port make $index
 }
+
+# Two-row leaves (the bias and the copy support): PMOS fingers hang from
+# p_edge, NMOS fingers from n_edge, and every terminal waits in the global
+# list terminals as {x y net side} for its stub to the net's metal3 track.
+
+# one finger, its source and drain jogged out to columns beside it and its
+# gate taken to metal2 on the channel side
+proc finger {name gen pol w l x row nets} {
+    global p_edge n_edge terminals
+    lassign $nets dnet gnet snet
+    set so [expr {$l / 2.0 + 0.145}]
+    lassign [gate_rows $pol $w] gy0 gy1
+    if {$pol eq "p"} {
+        set y [expr {$p_edge + $w / 2.0}]
+        set side -1
+    } else {
+        set y [expr {$n_edge - $w / 2.0}]
+        set side 1
+    }
+    place $name $gen $x $y [list w $w l $l nf 1 guard 0 topc 1 botc 1]
+    foreach net [list $snet $dnet] dir {-1 1} {
+        set xs [expr {$x + $dir * $so}]
+        set xc [expr {$x + $dir * ($so + 0.6)}]
+        rect m1 [expr {min($xs, $xc + $dir * 0.2)}] [expr {$y - 0.2}] [expr {max($xs, $xc + $dir * 0.2)}] [expr {$y + 0.2}]
+        rect via1 [expr {$xc - 0.13}] [expr {$y - 0.13}] [expr {$xc + 0.13}] [expr {$y + 0.13}]
+        lappend terminals [list $xc $y $net $side]
+    }
+    set g0 [expr {$y + $side * $gy0}]
+    set g1 [expr {$y + $side * ($gy1 + 0.6)}]
+    set vy [expr {$y + $side * ($gy1 + 0.3)}]
+    rect m1 [expr {$x - 0.2}] [expr {min($g0, $g1)}] [expr {$x + 0.2}] [expr {max($g0, $g1)}]
+    rect via1 [expr {$x - 0.13}] [expr {$vy - 0.13}] [expr {$x + 0.13}] [expr {$vy + 0.13}]
+    lappend terminals [list $x $vy $gnet $side]
+    # the unused contact of a short gate is too small alone
+    if {$l < 1.0} {
+        set f0 [expr {$y - $side * $gy0}]
+        set f1 [expr {$y - $side * ($gy1 + 0.3)}]
+        rect m1 [expr {$x - 0.2}] [expr {min($f0, $f1)}] [expr {$x + 0.2}] [expr {max($f0, $f1)}]
+    }
+    return [expr {$x + $so}]
+}
+
+# a row of fingers from x0, each entry {name gen w l nets}
+proc row {pol x0 entries} {
+    set x $x0
+    set prev ""
+    foreach entry $entries {
+        lassign $entry name gen w l nets
+        set so [expr {$l / 2.0 + 0.145}]
+        if {$prev ne ""} {
+            set x [expr {$x + $prev + $so + 2.0}]
+        } else {
+            set x [expr {$x + $so + 1.0}]
+        }
+        finger $name $gen $pol $w $l $x $pol $nets
+        set prev $so
+    }
+    return [expr {$x + $prev + 1.0}]
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stubs to the tracks: the NMOS row's on metal2, the PMOS row's on metal4,
+# so that the two rows' stubs never meet whatever their columns. Records in
+# reach the rightmost stub of each net.
+proc drop_stubs {} {
+    global terminals track reach
+    foreach t $terminals {
+        lassign $t x y net side
+        set ty $track($net)
+        if {$side < 0} {
+            rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+            square via2 $x $y 0.14
+            rect m3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
+            square via3 $x $y 0.16
+            rect m4 [expr {$x - 0.2}] [expr {$ty - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+            square via3 $x $ty 0.16
+        } else {
+            rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$ty + 0.35}]
+            square via2 $x $ty 0.14
+        }
+        if {![info exists reach($net)] || $x > $reach($net)} { set reach($net) $x }
+    }
+}
+
+# a metal3 port at the right edge on its net's track
+proc edge_pin {net index} {
+    global track width
+    pin $net m3 [expr {$width - 1.0}] [expr {$track($net) - 0.25}] $width [expr {$track($net) + 0.25}] $index
+}
+
+# The metal3 tracks of the channel between the rows, bottom up from y0, 0.5 um
+# wide (1 um for the supplies) on a 0.5 um space. Returns the channel's top.
+proc channel_tracks {tracks y0} {
+    global track track_w
+    set y $y0
+    foreach net $tracks {
+        set tw [expr {$net in {VSS VDD} ? 1.0 : 0.5}]
+        set track($net) [expr {$y + $tw / 2.0}]
+        set track_w($net) $tw
+        set y [expr {$y + $tw + 0.5}]
+    }
+    return $y
+}
+
+# The two rings, each tied to its supply track at its left end.
+proc two_row_rings {} {
+    global x_rows pring_y0 pring_y1 nring_y0 nring_y1 row_end terminals
+    set rx0 [expr {$x_rows - 1.5}]
+    tap_ring n $rx0 $pring_y0 $row_end $pring_y1
+    rect nwell [expr {$rx0 - 0.6}] [expr {$pring_y0 - 0.6}] [expr {$row_end + 0.6}] [expr {$pring_y1 + 0.6}]
+    tap_ring p $rx0 $nring_y0 $row_end $nring_y1
+    foreach yr [list $pring_y0 $nring_y1] net {VDD VSS} side {-1 1} {
+        set xr [expr {$rx0 + 1.0}]
+        rect m1 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$xr + 0.2}] [expr {$yr + 0.2}]
+        rect via1 [expr {$xr - 0.13}] [expr {$yr - 0.13}] [expr {$xr + 0.13}] [expr {$yr + 0.13}]
+        lappend terminals [list $xr $yr $net $side]
+    }
+}
+
+# Supply bars on metal4 at the top and bottom edges, and the straps down to
+# them from the supply tracks at the right end.
+proc supply_bars {} {
+    global width height row_end track reach
+    rect m4 0.0 [expr {$height - 2.5}] $width $height
+    rect m4 0.0 0.0 $width 2.5
+    set xs [expr {$row_end + 2.0}]
+    rect m4 $xs [expr {$track(VDD) - 0.5}] [expr {$xs + 2.0}] $height
+    via_fill via3 $xs [expr {$track(VDD) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VDD) + 0.5}]
+    rect m3 $reach(VDD) [expr {$track(VDD) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VDD) + 0.5}]
+    set xs [expr {$row_end + 5.0}]
+    rect m4 $xs 0.0 [expr {$xs + 2.0}] [expr {$track(VSS) + 0.5}]
+    rect m3 [expr {$reach(VSS)}] [expr {$track(VSS) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VSS) + 0.5}]
+    via_fill via3 $xs [expr {$track(VSS) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VSS) + 0.5}]
+}
+
+# Bottom-edge ports: metal2 down from each net's track, metal3 at the edge.
+# Returns each net's port rectangle.
+proc bottom_ports {nets xs} {
+    global track
+    set pins {}
+    foreach net $nets x $xs {
+        set ty $track($net)
+        rect m2 [expr {$x - 0.2}] 0.3 [expr {$x + 0.2}] [expr {$ty + 0.35}]
+        rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+        rect via2 [expr {$x - 0.14}] 0.5 [expr {$x + 0.14}] 0.78
+        rect m3 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.2
+        dict set pins $net [list [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.2]
+    }
+    return $pins
+}

@@ -11,16 +11,8 @@ load tousca_bias
 source [file join [file dirname [info script]] paint.tcl]
 
 # channel tracks, bottom up
-set tracks {VSS ENB ss ns o1 o2 o3 o4 o5 o6 IB_CTRL IB_WE IB_BUF IB_CMP IB_MIR IB_DAC vc nl sx pg su1 EN VDD}
-set wide {VSS VDD}
-set y 58.0
-foreach net $tracks {
-    set tw [expr {[lsearch $wide $net] >= 0 ? 1.0 : 0.5}]
-    set track($net) [expr {$y + $tw / 2.0}]
-    set track_w($net) $tw
-    set y [expr {$y + $tw + 0.5}]
-}
-set channel_top $y
+set tracks {VSS ENB ss ns o1 o2 o3 o4 o5 o6 IB_CTRL IB_WE IB_BUF IB_CMP IB_MIR IB_DAC vc nlf nl sx pg su1 EN VDD}
+set channel_top [channel_tracks $tracks 58.0]
 
 # rows: P devices hang from a common bottom edge, N devices from a common top
 set pring_y0 [expr {$channel_top + 0.8}]
@@ -34,63 +26,6 @@ set x_rows 28.0
 
 # terminals waiting for their stubs: {x y net side}
 set terminals {}
-
-# helpers of this cell
-
-# one finger, its source and drain jogged out to columns beside it and its
-# gate taken to metal2 on the channel side
-proc finger {name gen pol w l x row nets} {
-    global p_edge n_edge terminals
-    lassign $nets dnet gnet snet
-    set so [expr {$l / 2.0 + 0.145}]
-    lassign [gate_rows $pol $w] gy0 gy1
-    if {$pol eq "p"} {
-        set y [expr {$p_edge + $w / 2.0}]
-        set side -1
-    } else {
-        set y [expr {$n_edge - $w / 2.0}]
-        set side 1
-    }
-    place $name $gen $x $y [list w $w l $l nf 1 guard 0 topc 1 botc 1]
-    foreach net [list $snet $dnet] dir {-1 1} {
-        set xs [expr {$x + $dir * $so}]
-        set xc [expr {$x + $dir * ($so + 0.6)}]
-        rect m1 [expr {min($xs, $xc + $dir * 0.2)}] [expr {$y - 0.2}] [expr {max($xs, $xc + $dir * 0.2)}] [expr {$y + 0.2}]
-        rect via1 [expr {$xc - 0.13}] [expr {$y - 0.13}] [expr {$xc + 0.13}] [expr {$y + 0.13}]
-        lappend terminals [list $xc $y $net $side]
-    }
-    set g0 [expr {$y + $side * $gy0}]
-    set g1 [expr {$y + $side * ($gy1 + 0.6)}]
-    set vy [expr {$y + $side * ($gy1 + 0.3)}]
-    rect m1 [expr {$x - 0.2}] [expr {min($g0, $g1)}] [expr {$x + 0.2}] [expr {max($g0, $g1)}]
-    rect via1 [expr {$x - 0.13}] [expr {$vy - 0.13}] [expr {$x + 0.13}] [expr {$vy + 0.13}]
-    lappend terminals [list $x $vy $gnet $side]
-    # the unused contact of a short gate is too small alone
-    if {$l < 1.0} {
-        set f0 [expr {$y - $side * $gy0}]
-        set f1 [expr {$y - $side * ($gy1 + 0.3)}]
-        rect m1 [expr {$x - 0.2}] [expr {min($f0, $f1)}] [expr {$x + 0.2}] [expr {max($f0, $f1)}]
-    }
-    return [expr {$x + $so}]
-}
-
-# a row of fingers from x0, each entry {name gen w l nets}
-proc row {pol x0 entries} {
-    set x $x0
-    set prev ""
-    foreach entry $entries {
-        lassign $entry name gen w l nets
-        set so [expr {$l / 2.0 + 0.145}]
-        if {$prev ne ""} {
-            set x [expr {$x + $prev + $so + 2.0}]
-        } else {
-            set x [expr {$x + $so + 1.0}]
-        }
-        finger $name $gen $pol $w $l $x $pol $nets
-        set prev $so
-    }
-    return [expr {$x + $prev + 1.0}]
-}
 
 # PMOS row: the mirror pair ABBA with dummies, the start-up devices beside it
 set pf sky130_fd_pr__pfet_01v8
@@ -122,9 +57,9 @@ foreach letter {B B B B A B B B B} {
 lappend entries [list xn_dummy_2 $nf 20 2 {VSS VSS VSS}]
 lappend entries [list xsn $nf 20 2 {sx nl VSS}]
 foreach k {1 2 3 4 5} {
-    lappend entries [list xo$k $nf 20 2 [list o$k nl VSS]]
+    lappend entries [list xo$k $nf 20 2 [list o$k nlf VSS]]
 }
-lappend entries [list xo6 $nf 1.95 2 {o6 nl VSS}]
+lappend entries [list xo6 $nf 1.95 2 {o6 nlf VSS}]
 foreach k {1 2 3 4 5 6} out {IB_CTRL IB_WE IB_BUF IB_CMP IB_MIR IB_DAC} {
     lappend entries [list xc$k $nf 10 1 [list $out vc o$k]]
 }
@@ -154,44 +89,34 @@ rect m1 [expr {$xr + 2.5 - 0.295}] [expr {$top - 0.5}] [expr {$xr + 5.0 + 0.295}
 rect m1 [expr {$xr + 5.0 - 0.2}] [expr {$nring_y0}] [expr {$xr + 5.0 + 0.2}] [expr {$bottom}]
 rect via1 [expr {$xr - 0.13}] [expr {$top - 0.13}] [expr {$xr + 0.13}] [expr {$top + 0.13}]
 lappend terminals [list $xr $top ns 1]
-set n_end [expr {$xr + 6.0}]
+
+# the sinks' gate filter beside them, xf1 to xf8 in series as a meander from
+# nl at the top of xf1 to nlf at the top of xf8, on the same 2.5 um pitch
+set xf [expr {$xr + 7.5}]
+for {set k 1} {$k <= 8} {incr k} {
+    set x [expr {$xf + 2.5 * ($k - 1)}]
+    place xf$k sky130_fd_pr__res_high_po_0p35 $x $yr {w 0.35 l 46 guard 0}
+    if {$k < 8} {
+        set yb [expr {$k % 2 ? $bottom : $top}]
+        rect m1 [expr {$x - 0.295}] [expr {$yb - 0.5}] [expr {$x + 2.5 + 0.295}] [expr {$yb + 0.5}]
+    }
+}
+set xl [expr {$xf + 17.5}]
+foreach x [list $xf $xl] {
+    rect m1 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] [expr {$top + 0.5}]
+    rect via1 [expr {$x - 0.13}] [expr {$top - 0.13}] [expr {$x + 0.13}] [expr {$top + 0.13}]
+}
+lappend terminals [list $xf $top nl 1] [list $xl $top nlf 1]
+set n_end [expr {$xl + 3.5}]
 set row_end [expr {max($p_end, $n_end) + 2.0}]
 set width [expr {$row_end + 12.0}]
 set height [expr {$pring_y1 + 4.0}]
 
 # rings, each tied to its track at its left end
-set rx0 [expr {$x_rows - 1.5}]
-tap_ring n $rx0 $pring_y0 $row_end $pring_y1
-rect nwell [expr {$rx0 - 0.6}] [expr {$pring_y0 - 0.6}] [expr {$row_end + 0.6}] [expr {$pring_y1 + 0.6}]
-tap_ring p $rx0 $nring_y0 $row_end $nring_y1
-foreach yr [list $pring_y0 $nring_y1] net {VDD VSS} side {-1 1} {
-    set xr [expr {$rx0 + 1.0}]
-    rect m1 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$xr + 0.2}] [expr {$yr + 0.2}]
-    rect via1 [expr {$xr - 0.13}] [expr {$yr - 0.13}] [expr {$xr + 0.13}] [expr {$yr + 0.13}]
-    lappend terminals [list $xr $yr $net $side]
-}
+two_row_rings
 
-# Stubs to the tracks: the NMOS row's on metal2, the PMOS row's on metal4,
-# so that the two rows' stubs never meet whatever their columns.
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-foreach t $terminals {
-    lassign $t x y net side
-    set ty $track($net)
-    if {$side < 0} {
-        rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-        square via2 $x $y 0.14
-        rect m3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
-        square via3 $x $y 0.16
-        rect m4 [expr {$x - 0.2}] [expr {$ty - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-        square via3 $x $ty 0.16
-    } else {
-        rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$ty + 0.35}]
-        square via2 $x $ty 0.14
-    }
-    if {![info exists reach($net)] || $x > $reach($net)} { set reach($net) $x }
-}
+# stubs from every terminal to its track
+drop_stubs
 
 # metal3 tracks; the right-edge ports run out to the edge
 set x_track 17.0
@@ -203,34 +128,13 @@ foreach net $tracks {
 }
 
 # supply bars and the straps from the supply tracks
-rect m4 0.0 [expr {$height - 2.5}] $width $height
-rect m4 0.0 0.0 $width 2.5
-set xs [expr {$row_end + 2.0}]
-rect m4 $xs [expr {$track(VDD) - 0.5}] [expr {$xs + 2.0}] $height
-via_fill via3 $xs [expr {$track(VDD) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VDD) + 0.5}]
-rect m3 $reach(VDD) [expr {$track(VDD) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VDD) + 0.5}]
-set xs [expr {$row_end + 5.0}]
-rect m4 $xs 0.0 [expr {$xs + 2.0}] [expr {$track(VSS) + 0.5}]
-rect m3 [expr {$reach(VSS)}] [expr {$track(VSS) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VSS) + 0.5}]
-via_fill via3 $xs [expr {$track(VSS) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VSS) + 0.5}]
+supply_bars
 
-# bottom ports: metal2 down from the track, metal3 at the edge
-set pins {}
-foreach net {IB_BUF IB_CMP IB_DAC} x {19.5 21.5 23.5} {
-    set ty $track($net)
-    rect m2 [expr {$x - 0.2}] 0.3 [expr {$x + 0.2}] [expr {$ty + 0.35}]
-    rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
-    rect via2 [expr {$x - 0.14}] 0.5 [expr {$x + 0.14}] 0.78
-    rect m3 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.2
-    dict set pins $net [list [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.2]
-}
+# bottom ports
+set pins [bottom_ports {IB_BUF IB_CMP IB_DAC} {19.5 21.5 23.5}]
 
 # ports
 # in the order of the .subckt line: VDD VSS EN ENB IB_CTRL IB_WE IB_BUF IB_CMP IB_MIR IB_DAC
-proc edge_pin {net index} {
-    global track width
-    pin $net m3 [expr {$width - 1.0}] [expr {$track($net) - 0.25}] $width [expr {$track($net) + 0.25}] $index
-}
 pin VDD m4 0.0 [expr {$height - 2.5}] $width $height 1
 pin VSS m4 0.0 0.0 $width 2.5 2
 edge_pin EN 3

@@ -12,15 +12,7 @@ source [file join [file dirname [info script]] paint.tcl]
 
 # channel tracks, bottom up
 set tracks {VSS ENB FAST CD WE kb tail CASG_OUT fx f2 f1 nk VBC vcp nb EN IB VDD}
-set wide {VSS VDD}
-set y 15.0
-foreach net $tracks {
-    set tw [expr {[lsearch $wide $net] >= 0 ? 1.0 : 0.5}]
-    set track($net) [expr {$y + $tw / 2.0}]
-    set track_w($net) $tw
-    set y [expr {$y + $tw + 0.5}]
-}
-set channel_top $y
+set channel_top [channel_tracks $tracks 15.0]
 
 # rows: P devices hang from a common bottom edge, N devices from a common top
 set pring_y0 [expr {$channel_top + 0.8}]
@@ -34,63 +26,6 @@ set x_rows 40.0
 
 # terminals waiting for their stubs: {x y net side}
 set terminals {}
-
-# helpers of this cell
-
-# one finger, its source and drain jogged out to columns beside it and its
-# gate taken to metal2 on the channel side
-proc finger {name gen pol w l x row nets} {
-    global p_edge n_edge terminals
-    lassign $nets dnet gnet snet
-    set so [expr {$l / 2.0 + 0.145}]
-    lassign [gate_rows $pol $w] gy0 gy1
-    if {$pol eq "p"} {
-        set y [expr {$p_edge + $w / 2.0}]
-        set side -1
-    } else {
-        set y [expr {$n_edge - $w / 2.0}]
-        set side 1
-    }
-    place $name $gen $x $y [list w $w l $l nf 1 guard 0 topc 1 botc 1]
-    foreach net [list $snet $dnet] dir {-1 1} {
-        set xs [expr {$x + $dir * $so}]
-        set xc [expr {$x + $dir * ($so + 0.6)}]
-        rect m1 [expr {min($xs, $xc + $dir * 0.2)}] [expr {$y - 0.2}] [expr {max($xs, $xc + $dir * 0.2)}] [expr {$y + 0.2}]
-        rect via1 [expr {$xc - 0.13}] [expr {$y - 0.13}] [expr {$xc + 0.13}] [expr {$y + 0.13}]
-        lappend terminals [list $xc $y $net $side]
-    }
-    set g0 [expr {$y + $side * $gy0}]
-    set g1 [expr {$y + $side * ($gy1 + 0.6)}]
-    set vy [expr {$y + $side * ($gy1 + 0.3)}]
-    rect m1 [expr {$x - 0.2}] [expr {min($g0, $g1)}] [expr {$x + 0.2}] [expr {max($g0, $g1)}]
-    rect via1 [expr {$x - 0.13}] [expr {$vy - 0.13}] [expr {$x + 0.13}] [expr {$vy + 0.13}]
-    lappend terminals [list $x $vy $gnet $side]
-    # the unused contact of a short gate is too small alone
-    if {$l < 1.0} {
-        set f0 [expr {$y - $side * $gy0}]
-        set f1 [expr {$y - $side * ($gy1 + 0.3)}]
-        rect m1 [expr {$x - 0.2}] [expr {min($f0, $f1)}] [expr {$x + 0.2}] [expr {max($f0, $f1)}]
-    }
-    return [expr {$x + $so}]
-}
-
-# a row of fingers from x0, each entry {name gen w l nets}
-proc row {pol x0 entries} {
-    set x $x0
-    set prev ""
-    foreach entry $entries {
-        lassign $entry name gen w l nets
-        set so [expr {$l / 2.0 + 0.145}]
-        if {$prev ne ""} {
-            set x [expr {$x + $prev + $so + 2.0}]
-        } else {
-            set x [expr {$x + $so + 1.0}]
-        }
-        finger $name $gen $pol $w $l $x $pol $nets
-        set prev $so
-    }
-    return [expr {$x + $prev + 1.0}]
-}
 
 # PMOS row
 set pf sky130_fd_pr__pfet_01v8
@@ -151,38 +86,10 @@ set width [expr {$row_end + 12.0}]
 set height [expr {$pring_y1 + 4.0}]
 
 # rings, each tied to its track at its left end
-set rx0 [expr {$x_rows - 1.5}]
-tap_ring n $rx0 $pring_y0 $row_end $pring_y1
-rect nwell [expr {$rx0 - 0.6}] [expr {$pring_y0 - 0.6}] [expr {$row_end + 0.6}] [expr {$pring_y1 + 0.6}]
-tap_ring p $rx0 $nring_y0 $row_end $nring_y1
-foreach yr [list $pring_y0 $nring_y1] net {VDD VSS} side {-1 1} {
-    set xr [expr {$rx0 + 1.0}]
-    rect m1 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$xr + 0.2}] [expr {$yr + 0.2}]
-    rect via1 [expr {$xr - 0.13}] [expr {$yr - 0.13}] [expr {$xr + 0.13}] [expr {$yr + 0.13}]
-    lappend terminals [list $xr $yr $net $side]
-}
+two_row_rings
 
-# Stubs to the tracks: the NMOS row's on metal2, the PMOS row's on metal4,
-# so that the two rows' stubs never meet whatever their columns.
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-foreach t $terminals {
-    lassign $t x y net side
-    set ty $track($net)
-    if {$side < 0} {
-        rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-        square via2 $x $y 0.14
-        rect m3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
-        square via3 $x $y 0.16
-        rect m4 [expr {$x - 0.2}] [expr {$ty - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-        square via3 $x $ty 0.16
-    } else {
-        rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$ty + 0.35}]
-        square via2 $x $ty 0.14
-    }
-    if {![info exists reach($net)] || $x > $reach($net)} { set reach($net) $x }
-}
+# stubs from every terminal to its track
+drop_stubs
 
 # metal3 tracks; the right-edge ports run out to the edge
 set x_track 27.0
@@ -194,16 +101,7 @@ foreach net $tracks {
 }
 
 # supply bars and the straps from the supply tracks
-rect m4 0.0 [expr {$height - 2.5}] $width $height
-rect m4 0.0 0.0 $width 2.5
-set xs [expr {$row_end + 2.0}]
-rect m4 $xs [expr {$track(VDD) - 0.5}] [expr {$xs + 2.0}] $height
-via_fill via3 $xs [expr {$track(VDD) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VDD) + 0.5}]
-rect m3 $reach(VDD) [expr {$track(VDD) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VDD) + 0.5}]
-set xs [expr {$row_end + 5.0}]
-rect m4 $xs 0.0 [expr {$xs + 2.0}] [expr {$track(VSS) + 0.5}]
-rect m3 [expr {$reach(VSS)}] [expr {$track(VSS) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VSS) + 0.5}]
-via_fill via3 $xs [expr {$track(VSS) - 0.5}] [expr {$xs + 2.0}] [expr {$track(VSS) + 0.5}]
+supply_bars
 
 # compensation capacitor at the left: bottom plate on the VSS track, top
 # plate over to the CASG_OUT track
@@ -216,23 +114,11 @@ rect m4 27.6 [expr {$track(CASG_OUT) - 0.3}] 28.6 41.0
 rect m3 27.0 [expr {$track(CASG_OUT) - 0.25}] 28.6 [expr {$track(CASG_OUT) + 0.25}]
 rect via3 27.4 [expr {$track(CASG_OUT) - 0.2}] 28.2 [expr {$track(CASG_OUT) + 0.2}]
 
-# bottom ports: metal2 down from the track, metal3 at the edge
-set pins {}
-foreach net {WE CD VBC CASG_OUT} x {29.5 31.5 33.5 35.5} {
-    set ty $track($net)
-    rect m2 [expr {$x - 0.2}] 0.3 [expr {$x + 0.2}] [expr {$ty + 0.35}]
-    rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
-    rect via2 [expr {$x - 0.14}] 0.5 [expr {$x + 0.14}] 0.78
-    rect m3 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.2
-    dict set pins $net [list [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.2]
-}
+# bottom ports
+set pins [bottom_ports {WE CD VBC CASG_OUT} {29.5 31.5 33.5 35.5}]
 
 # ports
 # in the order of the .subckt line: VDD VSS EN ENB FAST IB WE CD VBC CASG_OUT
-proc edge_pin {net index} {
-    global track width
-    pin $net m3 [expr {$width - 1.0}] [expr {$track($net) - 0.25}] $width [expr {$track($net) + 0.25}] $index
-}
 pin VDD m4 0.0 [expr {$height - 2.5}] $width $height 1
 pin VSS m4 0.0 0.0 $width 2.5 2
 edge_pin EN 3

@@ -21,7 +21,7 @@ vt0 t0 0 0
 
 * the core with its loop pairs joined, as tousca_top joins them
 xdut vdd 0 en clk vref_we vref_re we re ce ce gate gate casg casg buf buf out cmp cmp_en fast
-+ t5 t4 t3 t2 t1 t0 tousca_core_split
++ t5 t4 t3 t2 t1 t0 ib_mir ib_mir we tousca_core_split
 xcell we re ce tousca_cell rct_we=650k
 cload_out out 0 30p
 cload_buf buf 0 30p

@@ -41,6 +41,11 @@ pole near gm/C of about 600 kHz. The whole-channel peak is now the control
 amplifier's cell current at 31.6 to 40 kHz (others_max_na 10.3 nA at
 39.8 kHz), so a perfect buffer would leave it there.
 
+Once the copy support, the bias and the WE amplifier were drawn, the row's
+peak moved to 0.8 to 1 MHz and came from the bias lines. The third attempt on
+the row, a filter on the bias sinks' gates, is in Supply band through the bias
+lines.
+
 .. csv-table::
    :header: "Corner", "band_max_na", "Buffer's share", "buffer_pm_deg (lowest)", "tone_1k_na"
 
