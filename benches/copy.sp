@@ -39,6 +39,10 @@ foreach value $points
   let icell = i(vwe_meter)
   set ir_$index = "$&ir"
   set icell_$index = "$&icell"
+  * the regulated cascode holds the copy's drain at WE, so that MP_COPY
+  * and MP_PASS see the same drain voltage
+  let tracking = 1e3*(v(xdut.xcore.cd) - v(we))
+  echo "drain_tracking_mv = $&tracking"
   print v(out) v(buf) v(we)
   let index = $index + 1
   set index = "$&index"
