@@ -171,3 +171,52 @@ not run there. The WE current still moving at the first trial was 0.93 nA at
 most (ff_passives_high). The CE loop's margin at ff_passives_high and 4 uA,
 53.3 degrees, is the lowest of any loop at any corner since its output load
 was cut (doc/notes/control-output-load.rst).
+
+With every leaf drawn (partial)
+-------------------------------
+
+One run of ``make crossings`` was started on a clean clone of commit 76c145e,
+with every leaf drawn and extracted (the bias with its sinks' gate filter),
+beside a sign-off run on the same machine. It was stopped during its third
+bench to leave the cores to the sign-off run, so only the potential and copy
+benches ended; the loops bench's runs at ss_passives_low and 162 kOhm were
+killed and gave no value, and the benches after it were not run. The results
+of the two benches that ended, worst over the three crossing corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Status
+   * - potential_error
+     - 0.080 mV
+     - ff_hot_low, open
+     - met
+   * - potential_error_mismatch
+     - 2.16 mV
+     - ff_hot_low, 650 kOhm
+     - met
+   * - copy_gain
+     - -0.51%
+     - ff_hot_low
+     - met
+   * - copy_gain_mismatch (stretch)
+     - -3.76%
+     - ss_passives_low, 3 sigma of 20 samples
+     - missed
+   * - copy_drain_tracking
+     - -1.26 mV
+     - ff_hot_low
+     - met
+
+The copy gain's mismatch spread at ss_passives_low is a miss of a stretch
+row: 3 sigma of 20 samples reaches -3.76%, where it read -2.80% with only the
+mirror core, the control amplifier, the trim DAC and the comparator drawn. In
+the sign-off run on the same commit the row read -3.11% at tt (3 sigma of 20
+samples), also past its 3%, where the run before the bias filter read -2.30%;
+whether the filter's new devices only changed which samples were drawn was
+not checked. Its cause has not been looked into yet; it is on the
+pending list. The
+remaining benches at the crossings with every leaf drawn are still to run.

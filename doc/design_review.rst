@@ -226,10 +226,14 @@ the buffer's redesign and has no row yet.
        only, so it follows the supply above the loop's bandwidth. The
        buffer's own share of the band is about 4 to 6 nA. With the buffer
        alone drawn the channel read 10.8 nA at 40 kHz (ff_hot), a true cell
-       current from the control amplifier. With every leaf drawn it reads
-       14.5 nA at 794 kHz (ss_cold), and the row stays on the pending list.
+       current from the control amplifier. With every leaf drawn it read
+       14.5 nA at 794 kHz (ss_cold), carried on the bias sinks' gate line
+       into the buffer's and the control amplifier's tails; the sinks' gates
+       now take that line through a 374 kOhm filter, and the row reads
+       7.4 nA at 50 kHz (ff_hot) with every leaf extracted.
      - supply_band (psr bench, 10 Hz to 10 MHz); record psr_band_split;
-       note buffer-supply-band
+       notes Buffer supply rejection across the band and Supply band through
+       the bias lines
    * - 23
      - ``make records`` failed on a clean clone, because the calibration sweep
        wrote its data before the folder was made.

@@ -77,11 +77,13 @@ From single-bench runs of the channel configuration with every leaf extracted:
    "supply_band, ff_hot", "12.9 nA at 1 MHz", "7.4 nA at 50.1 kHz", "psr bench"
    "bias alone, tt, 316 kHz", "7.7 nA", "5.9 nA", "record psr_band_split"
    "bias alone, tt, 1 MHz", "14.3 nA", "5.8 nA", "record psr_band_split"
-   "bias_startup, ss_cold, 1 us ramp", "1.11 us", "4.76 us", "startup bench"
-   "bias_final_current, ss_cold", "0.675 uA", "0.675 uA", "startup bench"
+   "bias_startup, ss_cold, 1 us ramp", "not run", "4.76 us", "startup bench"
+   "bias_final_current, ss_cold", "not run", "0.675 uA", "startup bench"
 
-The start-up is slower by the filter's time constant and stays far inside its
-100 us. The loops bench at tt gave the same margins as before (control loop
+The start-up bench was not run on the drawn bias without the filter outside
+sign-off runs, whose logs were not kept; the README's results table gives
+1.11 us and 0.68 uA from an earlier run with the bias still a schematic. The
+filter's time constant, about 0.4 us, stays far inside the 100 us. The loops bench at tt gave the same margins as before (control loop
 68.2 deg, WE loop 63.4 deg, cascode 72.4 deg, buffer 81.3 deg). The bias's own
 configuration ends SIGNOFF PASS with the filter drawn; the cell is now
 190.7 x 95.0 um (it was 168.2 x 94.0 um).

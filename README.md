@@ -40,57 +40,62 @@ readout resistor, the cell-short switch, the enable inverters and the wires
 between leaves, with estimated loads) stays a schematic.
 
 The table below was taken from one CI run of `bash .ci/run` on a clean clone
-of commit d6b8f56 with HOME unset, when only the mirror core, the control
-amplifier, the trim DAC and the comparator were drawn; there "extracted
-leaves" means that mix. It is `signoff run` on each configuration in
-`signoff/`, with ngspice on the kit's models, at the corners tt (27 C, 1.8 V),
-ss_cold (ss, -40 C, 1.7 V, high resistors and capacitors) and ff_hot (ff,
-85 C, 1.9 V, low). Each figure is the worst over the corners and cell currents
-that its row covers. Mismatch rows use signoff's fixed seeds. The rows that
-the last four leaves changed or added were read from the sign-off run of the
-channel configuration on a clean clone of commit 314b9b7, with every leaf
-extracted, and are given after the table.
+of commit 76c145e with HOME unset, with every leaf drawn; there "every leaf
+extracted" means that each bench simulated all eight leaves' extracted
+netlists (capacitance only) inside the channel. It is `signoff run` on each
+configuration in `signoff/`, with ngspice on the kit's models, at the corners
+tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, high resistors and capacitors)
+and ff_hot (ff, 85 C, 1.9 V, low). Each figure is the worst over the corners
+and cell currents that its row covers. Mismatch rows use signoff's fixed
+seeds. A leaf's own row comes from its own configuration in the same run,
+where that leaf alone is extracted and the others are schematics.
 
 | Row | What | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| potential_error | Cell potential error, 4 uA to open | within ±12 mV | 0.071 mV | ff_hot, open | extracted leaves | met |
-| potential_error_mismatch | Cell potential error, 3 sigma of 30 samples, 1 uA | within ±12 mV | 2.53 mV | ff_hot | extracted leaves | met |
-| copy_gain | Copy gain error, 100 nA to 4 uA | within ±3% | -0.37% | ff_hot | extracted leaves | met |
-| copy_gain_mismatch | Copy gain error at 100 nA, 3 sigma of 20 samples (stretch) | within ±3% | -2.33% | tt | extracted leaves | met |
-| function_typical | Channel gain error after calibration, 100 nA, 1 uA, 4 uA | within ±3% | -0.33% | tt | extracted leaves | met |
-| function_corners | The same at every corner | within ±3% | -0.37% | ff_hot | extracted leaves | met |
-| offset_trimmed | Offset after calibration | within ±40 nA | 2.64 nA | tt | extracted leaves | met |
-| offset_trimmed_mismatch | Offset after calibration, 10 samples | within ±40 nA | 4.84 nA | tt, sample 9 | extracted leaves | met |
-| offset_pretrim | Offset before calibration (printed) | none | -6.38 nA | ss_cold | extracted leaves | printed |
-| offset_pretrim_mismatch | Offset before calibration, 10 samples (printed) | none | -10.7 nA | tt, sample 8 | extracted leaves | printed |
-| calibration_time | Calibrated and within 1 mV of final, from enable | 1 ms at most | 0.815 ms | ff_hot | extracted leaves | met |
-| supply_tone_1k | Input-referred current from 20 mV at 1 kHz on VDD, 1 uA | 5 nA at most | 0.19 nA | ss_cold | extracted leaves | met |
-| supply_tone_100k | Cell potential from 20 mV at 100 kHz on VDD (stretch) | 1 mV at most | 0.029 mV | ff_hot | extracted leaves | met |
-| supply_current | Supply current at 4 uA | 100 uA at most | 62.5 uA | tt | extracted leaves | met |
-| supply_current_budget | The same against the channel's own budget (project row) | 64 uA at most | 62.5 uA | tt | extracted leaves | met |
-| noise | Input-referred noise, 1 Hz to 1 kHz, .noise estimate (stretch) | 250 pA at most | 240 pA | ff_hot | extracted leaves | met |
-| control_loop_stability | CE loop phase margin | 45 deg at least | 58.6 deg | ff_hot, open | extracted leaves | met |
-| we_loop_stability | WE loop phase margin | 45 deg at least | 63.6 deg | ss_cold, open | extracted leaves | met |
-| cascode_loop_stability | Regulated cascode phase margin | 45 deg at least | 74.3 deg | ff_hot, open | extracted leaves | met |
-| buffer_stability | Buffer phase margin | 45 deg at least | 57.7 deg | ff_hot, open | extracted leaves | met |
-| bias_startup | Bias within 1% after a 1 us or 1 ms supply ramp | 100 us at most | 1.11 us | ss_cold, 1 us ramp | extracted leaves | met |
-| bias_final_current | Bias current at the end of that run (project row) | 0.5 uA at least | 0.68 uA | ss_cold | extracted leaves | met |
-| ramp_offset_trimmed | Offset after a supply ramp with EN held low (project row) | within ±40 nA | 2.64 nA | tt | extracted leaves | met |
-| ramp_calibration_time | Calibration time after that ramp (project row) | 1 ms at most | 0.815 ms | ff_hot | extracted leaves | met |
-| fast_pass_current | Peak MP_PASS current from enable until DONE (project row) | 40 uA at most | 30.5 uA | ff_hot | extracted leaves | met |
-| fast_pass_current_mismatch | The same, 10 samples a corner (project row) | 40 uA at most | 33.1 uA | ff_hot, sample 6 | extracted leaves | met |
-| fast_end_potential | Cell potential error when FAST falls (project row) | within ±12 mV | -0.11 mV | ss_cold | extracted leaves | met |
-| fast_end_potential_mismatch | The same, 10 samples a corner (project row) | within ±12 mV | 0.89 mV | ss_cold, sample 4 | extracted leaves | met |
-| keep_alive_current | I_K at rest (project row) | 250 nA at least | 264 nA | ss_cold | extracted leaves | met |
-| standby_current | Supply current with EN low, from a transient (project row) | 1 uA at most | 45.6 nA | ff_hot | extracted leaves | met |
-| standby_current_mismatch | The same, 10 samples a corner (project row) | 1 uA at most | 48.7 nA | ff_hot, sample 3 | extracted leaves | met |
-| standby_cmp_level | CMP with EN low (project row) | 0.18 V at most | 1.1 uV | ff_hot | extracted leaves | met |
-| model_agreement | Model against transistors, readout change from zero at 1 uA | within ±1% | -0.067% | ss_cold | model, fitted to the blocks with the extracted leaves | met |
-| trim_dac_dnl | Worst trim DAC step from the model's fitted bit weights (project row) | within ±0.75 LSB | 0.006 LSB | tt | model fit | met |
-| core_copy_gain | Copy gain error, in the drawn core's own configuration | within ±3% | -0.37% | ff_hot | extracted core in the channel | met |
-| ctrl_potential_error | Cell potential error, in the control amplifier's own configuration (project row) | within ±12 mV | 0.071 mV | ff_hot, open | extracted amplifier in the channel | met |
-| dac_worst_step | Worst step of the drawn DAC, own DC bench, 10 samples a corner (project row) | within ±0.75 LSB | 0.26 LSB | ss_cold, sample 1 | extracted DAC | met |
-| comparator_trip | Trip point of BUF - OUT, own strobed bench, 10 samples a corner (project row) | within ±4 mV | -1.33 mV | ss_cold, sample 6 | extracted comparator | met |
+| potential_error | Cell potential error, 4 uA to open | within ±12 mV | 0.0612 mV | ff_hot, open | every leaf extracted | met |
+| potential_error_mismatch | Cell potential error, 3 sigma of 30 samples, 1 uA | within ±12 mV | -2.13 mV | ss_cold, 1 uA | every leaf extracted | met |
+| copy_gain | Copy gain error, 100 nA to 4 uA | within ±3% | -0.374% | ff_hot | every leaf extracted | met |
+| copy_gain_mismatch | Copy gain error at 100 nA, 3 sigma of 20 samples (stretch) | within ±3% | -3.11% | tt | every leaf extracted | missed (stretch) |
+| function_typical | Channel gain error after calibration, 100 nA, 1 uA, 4 uA | within ±3% | -0.331% | tt | every leaf extracted | met |
+| function_corners | The same at every corner | within ±3% | -0.372% | ff_hot | every leaf extracted | met |
+| offset_trimmed | Offset after calibration | within ±40 nA | 2.11 nA | tt | every leaf extracted | met |
+| offset_trimmed_mismatch | Offset after calibration, 10 samples | within ±40 nA | -5.36 nA | tt, sample 8 | every leaf extracted | met |
+| offset_pretrim | Offset before calibration (printed) | none | -5.2 nA | tt | every leaf extracted | printed |
+| offset_pretrim_mismatch | Offset before calibration, 10 samples (printed) | none | -11.3 nA | tt, sample 1 | every leaf extracted | printed |
+| calibration_time | Calibrated and within 1 mV of final, from enable | 1 ms at most | 0.841 ms | tt | every leaf extracted | met |
+| supply_tone_1k | Input-referred current from 20 mV at 1 kHz on VDD, 1 uA | 5 nA at most | 0.216 nA | ss_cold, 1 uA | every leaf extracted | met |
+| supply_tone_100k | Cell potential from 20 mV at 100 kHz on VDD (stretch) | 1 mV at most | 0.0176 mV | ff_hot, 1 uA | every leaf extracted | met |
+| supply_current | Supply current at 4 uA | 100 uA at most | 57.6 uA | tt, 4 uA | every leaf extracted | met |
+| supply_current_budget | The same against the channel's own budget (project row) | 59 uA at most | 57.6 uA | tt, 4 uA | every leaf extracted | met |
+| noise | Input-referred noise, 1 Hz to 1 kHz, .noise estimate (stretch) | 250 pA at most | 240 pA | ff_hot, 1 uA | every leaf extracted | met |
+| control_loop_stability | CE loop phase margin | 45 deg at least | 64.8 deg | ff_hot, open | every leaf extracted | met |
+| we_loop_stability | WE loop phase margin | 45 deg at least | 55.1 deg | ss_cold, open | every leaf extracted | met |
+| cascode_loop_stability | Regulated cascode phase margin | 45 deg at least | 70.3 deg | ff_hot, open | every leaf extracted | met |
+| buffer_stability | Buffer phase margin | 45 deg at least | 79.0 deg | ff_hot, open | every leaf extracted | met |
+| bias_startup | Bias within 1% after a 1 us or 1 ms supply ramp | 100 us at most | 4.76 us | ss_cold, 1 us ramp | every leaf extracted | met |
+| bias_final_current | Bias current at the end of that run (project row) | 0.5 uA at least | 0.675 uA | ss_cold, 1 us ramp | every leaf extracted | met |
+| ramp_offset_trimmed | Offset after a supply ramp with EN held low (project row) | within ±40 nA | 2.11 nA | tt | every leaf extracted | met |
+| ramp_calibration_time | Calibration time after that ramp (project row) | 1 ms at most | 0.841 ms | tt | every leaf extracted | met |
+| fast_pass_current | Peak MP_PASS current from enable until DONE (project row) | 40 uA at most | 30.2 uA | ff_hot | every leaf extracted | met |
+| fast_pass_current_mismatch | The same, 10 samples a corner (project row) | 40 uA at most | 32.3 uA | ff_hot, sample 6 | every leaf extracted | met |
+| fast_end_potential | Cell potential error when FAST falls (project row) | within ±12 mV | -1.14 mV | ff_hot | every leaf extracted | met |
+| fast_end_potential_mismatch | The same, 10 samples a corner (project row) | within ±12 mV | -2.06 mV | ff_hot, sample 7 | every leaf extracted | met |
+| keep_alive_current | I_K at rest (project row) | 250 nA at least | 273 nA | ss_cold | every leaf extracted | met |
+| standby_current | Supply current with EN low, from a transient (project row) | 1 uA at most | 46.6 nA | ff_hot | every leaf extracted | met |
+| standby_current_mismatch | The same, 10 samples a corner (project row) | 1 uA at most | 50.0 nA | ff_hot, sample 1 | every leaf extracted | met |
+| standby_cmp_level | CMP with EN low (project row) | 0.18 V at most | 1.1 uV | ff_hot | every leaf extracted | met |
+| model_agreement | Model against transistors, readout change from zero at 1 uA | within ±1% | -0.0646% | ss_cold | model, fitted to the blocks with the extracted leaves | met |
+| trim_dac_dnl | Worst trim DAC step from the model's fitted bit weights (project row) | within ±0.75 LSB | 0.0061 LSB | tt | model fit | met |
+| supply_band | Largest input-referred current from 20 mV on VDD, 10 Hz to 10 MHz, 1 uA (project row) | 10 nA at most | 7.41 nA | ff_hot, 1 uA | every leaf extracted | met |
+| copy_drain_tracking | Copy's drain against WE, zero to 4 uA (project row) | within ±50 mV | -0.94 mV | ff_hot | every leaf extracted | met |
+| core_copy_gain | Copy gain error, in the drawn core's own configuration | within ±3% | -0.374% | ff_hot | extracted core in the channel | met |
+| ctrl_potential_error | Cell potential error, in the control amplifier's own configuration (project row) | within ±12 mV | 0.0612 mV | ff_hot, open | extracted amplifier in the channel | met |
+| dac_worst_step | Worst step of the drawn DAC, own DC bench, 10 samples a corner (project row) | within ±0.75 LSB | -0.233 LSB | ss_cold, sample 5 | extracted DAC | met |
+| comparator_trip | Trip point of BUF - OUT, own strobed bench, 10 samples a corner (project row) | within ±4 mV | 1.23 mV | tt, sample 5 | extracted comparator | met |
+| we_amp_loop_stability | WE loop phase margin, in the WE amplifier's own configuration (project row) | 45 deg at least | 55.6 deg | ss_cold, open | extracted WE amplifier in the channel | met |
+| buffer_amp_stability | Buffer phase margin, in the buffer's own configuration (project row) | 45 deg at least | 79.0 deg | ff_hot, open | extracted buffer in the channel | met |
+| support_copy_gain | Copy gain error, in the copy support's own configuration (project row) | within ±3% | -0.372% | ff_hot | extracted copy support in the channel | met |
+| bias_drawn_final_current | Bias current after a supply ramp, in the bias's own configuration (project row) | 0.5 uA at least | 0.675 uA | ss_cold, 1 us ramp | extracted bias in the channel | met |
 | logic_bench_failures | Search logic around the model, failed cases | 0 | 0 | one run | logic and model | met |
 | logic_bench_cases | Cases run | 130 at least | 164 | one run | logic and model | met |
 | logic_reset_unknowns | Unknown output bits after reset, Icarus | 0 | 0 | one run | logic | met |
@@ -100,23 +105,15 @@ extracted, and are given after the table.
 | flow_setup_slack_slow, _fast | Worst setup slack | 0 ns at least | 20.16, 20.03 ns | slow, fast | routed logic | met |
 | flow_hold_slack_slow, _fast | Worst hold slack | 0 ns at least | 0.53, 0.13 ns | slow, fast | routed logic | met |
 
-With every leaf drawn and extracted (the channel configuration's sign-off run
-on a clean clone of commit 314b9b7), every row of the table above held except
-the ones below, and the new rows read as follows.
-
-| Row | What | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|
-| supply_band | Largest input-referred current from 20 mV on VDD, 10 Hz to 10 MHz, 1 uA (project row) | 10 nA at most | 14.5 nA | ss_cold, 794 kHz | every leaf extracted | pending |
-| supply_current | Supply current at 4 uA | 100 uA at most | 57.6 uA | tt | every leaf extracted | met |
-| supply_current_budget | The same against the channel's own budget (project row, now 59 uA) | 59 uA at most | 57.6 uA | tt | every leaf extracted | met |
-| we_loop_stability | WE loop phase margin | 45 deg at least | 55.1 deg | ss_cold, open | every leaf extracted | met |
-| buffer_stability | Buffer phase margin | 45 deg at least | 79.0 deg | ff_hot, open | every leaf extracted | met |
-| noise | Input-referred noise, 1 Hz to 1 kHz, .noise estimate (stretch) | 250 pA at most | 240 pA | ff_hot | every leaf extracted | met |
-
-The planted fault with the cascode amplifier's inputs swapped is no longer
-caught: the copy gain error settles at +2.3 to +2.5%, inside its 3%, and the
-fault stands on the pending list as a listed miss. The buffer's own share of
-the band is about 4.6 nA (record psr_band_split, tt, extracted buffer).
+The planted fault with the cascode amplifier's inputs swapped is caught by
+the row on the copy's drain (copy_drain_tracking), which read -790 to -393 mV
+over the corners with the fault against ±1 mV without it. In that run
+copy_gain caught it too, but only at ff_hot, where the zero-current point
+settled with the amplifier still balanced (+26% at 100 nA); at tt and ss_cold
+the error was +2.5% at most, inside its 3%, so copy_gain alone is not a sure
+catch.
+The buffer's own share of the supply band is about 4.5 nA and the bias's
+5.8 nA at 1 MHz (record psr_band_split, tt, every leaf extracted).
 
 The channel bench also prints the trim code it settled on and the WE current's
 distance from its final value at the first trial: 0.26 nA at ff_hot, 0.78 nA
@@ -232,7 +229,7 @@ every channel bench, with its mismatch samples, simulates them extracted.
 | tousca_we_amp | 293.0 x 144.5 | 42338 | NMOS pair ABBA over BAAB in two rows of 32 fingers and the fold sources likewise in two rows of 34, each with dummies in its own ring; the tail's 57 units in four rows with xbias_n and xreplica_sink among them; the clamp replica's four fingers drawn as MP_PASS's | we_amp_loop_stability (loops bench) |
 | tousca_comparator | 117.0 x 69.0 | 8073 | preamplifier pair ABBA with dummies, its 32 load resistor pieces interleaved ABBA, the StrongARM halves and their MIM capacitors mirror-symmetric | comparator_trip (comparator bench, 10 samples a corner) |
 | tousca_mirror | 237.9 x 58.0 | 13795 | PMOS and NMOS rows in their own rings on a channel of metal3 tracks, the pair, fold sources and mirror load each ABBA with dummies, the keep-alive row xmn_ik, xmn_k and xmn_boost at l = 16 with dummies | support_copy_gain (copy bench) |
-| tousca_bias | 168.2 x 94.0 | 15812 | xn1 in the middle of xn2's eight fingers with dummies, the PMOS mirror ABBA with dummies and the start-up devices beside it, the three resistor segments side by side | bias_drawn_final_current (start-up bench) |
+| tousca_bias | 190.7 x 95.0 | 18117 | xn1 in the middle of xn2's eight fingers with dummies, the PMOS mirror ABBA with dummies and the start-up devices beside it, the three resistor segments side by side, and the eight segments of the sinks' gate filter as a meander beside them | bias_drawn_final_current (start-up bench) |
 
 The mirror core was drawn before the floor plan fixed the port sides. Its
 VDD and VSS come in on metal4 at the middle lines of their arrays, so that
