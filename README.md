@@ -48,7 +48,10 @@ tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, high resistors and capacitors)
 and ff_hot (ff, 85 C, 1.9 V, low). Each figure is the worst over the corners
 and cell currents that its row covers. Mismatch rows use signoff's fixed
 seeds. A leaf's own row comes from its own configuration in the same run,
-where that leaf alone is extracted and the others are schematics.
+where that leaf alone is extracted and the others are schematics. That run
+met every row; its channel configuration ended SIGNOFF FAIL only because the
+pending list still held the swapped-cascode fault as a miss while the run
+caught it, and the next commit took that line off the list.
 
 | Row | What | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
