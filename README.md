@@ -196,8 +196,8 @@ clock edge. FAST rises with EN itself, so the WE amplifier's clamp holds MP_PASS
 under 40 uA from the start, and it stays high for 48 clocks after the release
 while the double layers charge. The clamp's replica runs mostly on a gate-source
 voltage over a res_high_po resistor, which hardly moves over the corners, so
-MP_PASS carries 22 to 31 uA at every corner and crossing and the WE double layer
-is charged 250 to 350 us after enable, well before FAST falls at 520 us. The
+MP_PASS carries 21 to 31 uA at every corner and crossing and the WE double layer
+is charged 250 to 380 us after enable, well before FAST falls at 520 us. The
 loops settle for 16 quiet clocks at code 32, and then bits 5 down to 0 are tried
 with three clocks per decision, so that a 30 pF load on OUT has settled before
 each strobe. The comparator strobes on the rising edge, and the logic keeps a
