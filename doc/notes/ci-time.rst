@@ -71,6 +71,16 @@ it shows shares rather than a total.
 On that estimate the channel bench is about 40% of CI's work, and it alone
 would fill most of the 30 minutes on 8 cores.
 
+The CI run of 43dfbad (``.ci/run`` on a clean clone, 6244 s in all, its
+first 35 minutes beside ``make crossings``) shows the same picture. The leaf
+configurations ended after 46 minutes. The channel configuration spent
+5320 s in its rows and 854 s in its faults, where the faults on the bias's
+start-up (852 s) and on the trim DAC (728 s, the model bench at three
+corners) ran last, nearly alone. Its 33 channel runs took 1180 to 1294 s
+each beside the crossings, and still 560 to 730 s each once the machine held
+only them, about eight at a time, against 389 s for one run alone. With
+every core busy a run takes about half as long again.
+
 In a 200 us window of the channel deck at tt, ngspice took 3002 time points
 and 7780 Newton iterations in 46 s, 70% of it loading the devices. The channel
 holds 763 MOS devices, 274 of them in the WE amplifier and 181 in the trim

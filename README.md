@@ -231,7 +231,7 @@ every channel bench, with its mismatch samples, simulates them extracted.
 | tousca_trim_dac | 267.0 x 95.0 | 25365 | 99 equal single-finger PMOS units (the six bits, the 32-unit reference and the sink's feed) in an 11 by 9 array common-centroid about bit 0, a ring of 44 dummies, the NMOS sink row with dummies | dac_worst_step (dac bench, 10 samples a corner) |
 | tousca_we_amp | 293.0 x 144.5 | 42338 | NMOS pair ABBA over BAAB in two rows of 32 fingers and the fold sources likewise in two rows of 34, each with dummies in its own ring; the tail's 57 units in four rows with xbias_n and xreplica_sink among them; the clamp replica's four fingers drawn as MP_PASS's | we_amp_loop_stability (loops bench) |
 | tousca_comparator | 117.0 x 69.0 | 8073 | preamplifier pair ABBA with dummies, its 32 load resistor pieces interleaved ABBA, the StrongARM halves and their MIM capacitors mirror-symmetric | comparator_trip (comparator bench, 10 samples a corner) |
-| tousca_mirror | 237.9 x 58.0 | 13795 | PMOS and NMOS rows in their own rings on a channel of metal3 tracks, the pair, fold sources and mirror load each ABBA with dummies, the keep-alive row xmn_ik, xmn_k and xmn_boost at l = 16 with dummies | support_copy_gain (copy bench) |
+| tousca_mirror | 237.9 x 60.0 | 14273 | PMOS and NMOS rows in their own rings on a channel of metal3 tracks, the pair, fold sources and mirror load each ABBA with dummies, the keep-alive row xmn_ik, xmn_k and xmn_boost at l = 16 with dummies | support_copy_gain (copy bench) |
 | tousca_bias | 190.7 x 95.0 | 18117 | xn1 in the middle of xn2's eight fingers with dummies, the PMOS mirror ABBA with dummies and the start-up devices beside it, the three resistor segments side by side, and the eight segments of the sinks' gate filter as a meander beside them | bias_drawn_final_current (start-up bench) |
 
 The mirror core was drawn before the floor plan fixed the port sides. Its
