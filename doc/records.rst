@@ -7,8 +7,8 @@ This file is written by scripts/make_records.tcl from the runs of
 Transfer from 10 nA to 4 uA
 ---------------------------
 
-Each corner's transistors (the drawn leaves extracted and the other blocks
-as schematics, bench transfer_sweep at code 32) against the channel model with the
+Each corner's transistors (every leaf extracted inside the channel's
+schematic top level, bench transfer_sweep at code 32) against the channel model with the
 parameters that the model bench fitted at the same corner. The gain error is
 the resistor current's change from zero over the cell current's. The model
 column is its readout change from zero against the transistors' at the same
@@ -25,70 +25,70 @@ cell resistance, in percent.
      - Model, ss_cold (%)
      - Model, ff_hot (%)
    * - 10
-     - -0.293
-     - -0.281
-     - -0.388
-     - -0.037
-     - -0.059
-     - 0.061
+     - -0.297
+     - -0.287
+     - -0.395
+     - -0.035
+     - -0.056
+     - 0.063
    * - 20
-     - -0.293
-     - -0.281
-     - -0.386
-     - -0.037
-     - -0.060
-     - 0.058
+     - -0.297
+     - -0.287
+     - -0.392
+     - -0.035
+     - -0.057
+     - 0.061
    * - 50
-     - -0.292
-     - -0.280
-     - -0.378
-     - -0.037
-     - -0.060
-     - 0.051
+     - -0.297
+     - -0.286
+     - -0.384
+     - -0.036
+     - -0.057
+     - 0.054
    * - 100
-     - -0.292
-     - -0.279
-     - -0.368
-     - -0.037
-     - -0.062
-     - 0.041
+     - -0.296
+     - -0.284
+     - -0.374
+     - -0.036
+     - -0.059
+     - 0.044
    * - 200
-     - -0.291
-     - -0.276
-     - -0.352
-     - -0.038
-     - -0.064
-     - 0.025
-   * - 500
-     - -0.290
-     - -0.274
-     - -0.329
-     - -0.039
-     - -0.067
-     - 0.002
-   * - 998
-     - -0.292
-     - -0.274
-     - -0.318
-     - -0.037
-     - -0.067
-     - -0.010
-   * - 1994
-     - -0.299
+     - -0.295
      - -0.282
-     - -0.316
-     - -0.031
-     - -0.058
-     - -0.012
+     - -0.358
+     - -0.037
+     - -0.061
+     - 0.027
+   * - 500
+     - -0.294
+     - -0.279
+     - -0.334
+     - -0.038
+     - -0.065
+     - 0.004
+   * - 998
+     - -0.296
+     - -0.278
+     - -0.322
+     - -0.037
+     - -0.065
+     - -0.009
+   * - 1994
+     - -0.302
+     - -0.287
+     - -0.320
+     - -0.030
+     - -0.056
+     - -0.011
    * - 3988
-     - -0.328
-     - -0.339
-     - -0.328
+     - -0.331
+     - -0.342
+     - -0.332
      - -0.002
      - -0.003
      - -0.000
 
-The worst model error over the range is -0.067%.
+The worst model error over the range is -0.065%.
 
 Supply rejection from 10 Hz to 1 MHz
 ------------------------------------
@@ -106,20 +106,20 @@ sweep, and at 1 kHz and 100 kHz.
      - Cell at 100 kHz (mV)
      - Largest cell (mV), at (Hz)
    * - tt
-     - 0.170
-     - 89.8, 3.98e+05
-     - 0.0255
-     - 0.1563, 1e+06
+     - 0.153
+     - 6.3, 3.98e+04
+     - 0.0143
+     - 0.1079, 1e+06
    * - ss_cold
-     - 0.186
-     - 85.0, 2.51e+05
-     - 0.0198
-     - 0.1609, 1e+06
+     - 0.216
+     - 5.3, 1e+05
+     - 0.0113
+     - 0.1037, 1e+06
    * - ff_hot
-     - 0.088
-     - 105.1, 3.98e+05
-     - 0.0288
-     - 0.1504, 1e+06
+     - 0.050
+     - 7.3, 3.98e+04
+     - 0.0176
+     - 0.1126, 1e+06
 
 Supply current by block
 -----------------------
@@ -138,33 +138,33 @@ resistor's current, and the mirror core's the cell current.
      - ss_cold (uA)
      - ff_hot (uA)
    * - tousca_bias
-     - 3.41
-     - 2.44
-     - 4.58
+     - 3.20
+     - 2.24
+     - 4.34
    * - tousca_ctrl_amp
-     - 8.42
-     - 5.73
-     - 11.62
+     - 8.38
+     - 5.68
+     - 11.60
    * - tousca_we_amp
-     - 23.47
-     - 16.01
-     - 32.33
+     - 18.00
+     - 12.17
+     - 24.94
    * - tousca_mirror
-     - 6.79
-     - 4.63
-     - 9.40
+     - 7.52
+     - 5.26
+     - 10.28
    * - tousca_mirror_core
-     - 8.75
-     - 8.50
-     - 9.06
+     - 8.78
+     - 8.52
+     - 9.09
    * - tousca_buffer
-     - 11.03
-     - 8.90
-     - 13.56
+     - 11.00
+     - 8.78
+     - 13.64
    * - tousca_trim_dac
-     - 0.66
+     - 0.67
      - 0.44
-     - 0.93
+     - 0.95
    * - tousca_comparator
      - 0.00
      - 0.00
@@ -178,9 +178,9 @@ resistor's current, and the mirror core's the cell current.
      - 0.00
      - 0.00
    * - total
-     - 62.53
-     - 46.66
-     - 81.50
+     - 57.55
+     - 43.09
+     - 74.85
 
 Ripple on the references
 ------------------------
@@ -202,21 +202,21 @@ columns give the ripple that makes 1 nA.
    * - tt
      - 62.7
      - 62.5
-     - 0.195
+     - 0.196
      - 16
      - 5.1
    * - ss_cold
      - 62.7
      - 62.5
-     - 0.197
+     - 0.198
      - 16
-     - 5.1
+     - 5.0
    * - ff_hot
      - 62.7
      - 62.5
-     - 0.168
+     - 0.169
      - 16
-     - 6.0
+     - 5.9
 
 Trimmed offset over temperature
 -------------------------------
@@ -239,25 +239,25 @@ a corner (rows offset_drift_cold and offset_drift_hot of benches/records.toml).
      - Drift to -40 C, samples (nA)
      - Drift to 85 C, samples (nA)
    * - tt
-     - 30
-     - 0.15
-     - -0.75
-     - 0.99
-     - -2.67 to 1.60
-     - -1.38 to 2.51
+     - 29
+     - 2.11
+     - 0.53
+     - 3.52
+     - -3.90 to 1.40
+     - -1.32 to 3.36
    * - ss_cold
      - 27
-     - 1.06
-     - 1.06
-     - 5.55
+     - 0.38
+     - 0.38
+     - 5.00
      - trim temperature
-     - -2.41 to 8.25
+     - -1.11 to 10.18
    * - ff_hot
      - 31
-     - 1.09
-     - 0.37
-     - 1.09
-     - -3.51 to 3.59
+     - 0.69
+     - -0.17
+     - 0.69
+     - -4.57 to 3.40
      - trim temperature
 
 Calibration over offsets
@@ -280,29 +280,25 @@ parameters, which assumes that OUT has settled at every strobe.
      - Residual at -150 and 150 nA (nA)
    * - tt
      - -75 to 75 nA
-     - 2.61
-     - 3
-     - -69.9, 72.4
+     - 2.76
+     - 2
+     - -70.9, 73.4
    * - ss_cold
      - -45 to 45 nA
-     - 1.16
-     - 2
-     - -100.8, 102.3
+     - 1.03
+     - 0
+     - -101.8, 103.4
    * - ff_hot
-     - -110 to 115 nA
-     - 4.05
-     - 2
-     - -31.4, 35.1
+     - -110 to 110 nA
+     - 3.96
+     - 1
+     - -32.2, 35.9
 
 Runs that ended on another code than the static search:
 
-- tt at -20 nA: code 24 where the static search gives 23, residual 0.04 nA
-- tt at +40 nA: code 48 where the static search gives 47, residual -0.04 nA
-- tt at +60 nA: code 56 where the static search gives 55, residual -0.06 nA
-- ss_cold at -25 nA: code 15 where the static search gives 16, residual 1.15 nA
-- ss_cold at +15 nA: code 41 where the static search gives 42, residual 1.16 nA
-- ff_hot at -85 nA: code 8 where the static search gives 9, residual 3.97 nA
-- ff_hot at +30 nA: code 39 where the static search gives 40, residual 4.05 nA
+- tt at +15 nA: code 38 where the static search gives 37, residual 0.18 nA
+- tt at +25 nA: code 41 where the static search gives 42, residual 2.76 nA
+- ff_hot at +15 nA: code 35 where the static search gives 36, residual 3.96 nA
 
 In these runs the decision of the last carry came out low, with OUT not
 quite settled at its strobe (200 kOhm with 30 pF, 25 us after the code

@@ -62,8 +62,8 @@ lappend lines "This file is written by scripts/make_records.tcl from the runs of
 
 # transfer on transistors, against the model
 lappend lines "Transfer from 10 nA to 4 uA" "---------------------------" ""
-lappend lines "Each corner's transistors (the drawn leaves extracted and the other blocks" \
-    "as schematics, bench transfer_sweep at code 32) against the channel model with the" \
+lappend lines "Each corner's transistors (every leaf extracted inside the channel's" \
+    "schematic top level, bench transfer_sweep at code 32) against the channel model with the" \
     "parameters that the model bench fitted at the same corner. The gain error is" \
     "the resistor current's change from zero over the cell current's. The model" \
     "column is its readout change from zero against the transistors' at the same" \

@@ -110,7 +110,7 @@ rows come from the model bench of the same run.
 | Comparator trip, BUF - OUT | 100 kHz strobe, OUT through 200 kOhm | -0.094 | 0.047 | 0.047 | mV | model fit |
 | Comparator trip, mismatch | own strobed bench, 10 samples a corner | -1.17 | | 1.23 | mV | extracted comparator |
 | Model against transistors | readout change from zero at 1 uA | -0.065 | -0.037 | -0.009 | % | model bench |
-| Trimmed offset drift, code held | trim at the corner's own temperature, read at -40 C and 85 C, 10 samples a corner | -3.5 | | 8.3 | nA | record offset_drift (see below) |
+| Trimmed offset drift, code held | trim at the corner's own temperature, read at -40 C and 85 C, 10 samples a corner | -4.6 | | 10.2 | nA | record offset_drift (see below) |
 
 The noise figure is an estimate from `.noise` on the channel held after
 calibration, because ngspice has no periodic noise analysis and its devices
@@ -118,13 +118,14 @@ make no noise in a transient. The 1 kHz supply tone is the largest at
 ss_cold, the whole band's at ff_hot (50 kHz), and the supply current is
 specified at typical conditions only.
 
-The offset drift comes from the record `offset_drift` (`make records` on a
-clean clone of commit 6482072, doc/records.rst). Each corner trims at its own
+The offset drift comes from the record `offset_drift` (every leaf extracted,
+`make records` on a clean clone of commit b40381f). Each corner trims at its own
 temperature with a static search on operating points, which leaves the
 comparator's offset out of the code, and the code is then held while the
-temperature moves. Trimmed at 27 C, the offset moved by -2.7 to +2.5 nA at
--40 C and 85 C over the ten samples. Trimmed at -40 C (ss_cold) it moved by up
-to +8.3 nA at 85 C, and trimmed at 85 C (ff_hot) by -3.5 to +3.6 nA at -40 C.
+temperature moves. Trimmed at 27 C, the offset moved by -3.9 to +3.4 nA at
+-40 C and 85 C over the ten samples. Trimmed at -40 C (ss_cold) it moved by
+-1.1 to +10.2 nA at 85 C, and trimmed at 85 C (ff_hot) by -4.6 to +3.4 nA at
+-40 C.
 A system that must hold the offset over temperature after power-up can
 recalibrate by toggling EN.
 
@@ -174,8 +175,10 @@ range above, five times the largest pre-trim offset of the mismatch run
 ![Calibration at open WE, then 100 nA, 1 uA and 4 uA, at tt](calibration.png)
 
 The transient is the channel bench's run at tt (record `calibration_wave`,
-drawn leaves extracted, other blocks schematic). The readout carries most of the keep-alive
-sink's boost (about 1.7 uA) while FAST is high, then settles to zero as the code is found, and
+every leaf extracted, `make records` on a clean clone of commit b40381f). The
+readout is off the scale while the double layers charge, then carries most of
+the keep-alive sink's boost (about 1.8 uA) until FAST falls, settles to zero as
+the code is found, and
 steps to 20, 200 and 800 mV as the cell is switched to 100 nA, 1 uA and 4 uA.
 
 ## Application circuit
@@ -212,8 +215,9 @@ empty between measurements.
 ![Readout change against cell current, channel model at each corner](readout_transfer.png)
 
 The readout change from zero from the channel model fitted at each corner
-(record `make records`). The model stays within 0.07% of the transistors'
-transfer sweep from 10 nA to 4 uA at every corner (doc/records.rst), but the
+(`make records` on a clean clone of commit b40381f). The model stays within
+0.07% of the transistors' transfer sweep from 10 nA to 4 uA at every corner
+(Records outside CI, Transfer from 10 nA to 4 uA), but the
 channel is specified from 100 nA. Below that the readout is given by the model
 alone, and the offset after calibration stands beside it: up to about 8 nA in
 the mismatch samples (-7.9 nA at the crossing ss_passives_low), so at 10 nA
@@ -223,7 +227,7 @@ offset is measured and subtracted.
 ![Copy gain error against cell current at three corners](gain_error.png)
 
 The copy gain error on the transistors at code 32 (record `transfer_sweep`,
-drawn leaves extracted, other blocks schematic).
+every leaf extracted, `make records` on a clean clone of commit b40381f).
 
 ![Input-referred current from 20 mV on VDD at 1 uA](supply_rejection.png)
 
