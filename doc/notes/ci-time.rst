@@ -76,10 +76,11 @@ first 35 minutes beside ``make crossings``) shows the same picture. The leaf
 configurations ended after 46 minutes. The channel configuration spent
 5320 s in its rows and 854 s in its faults, where the faults on the bias's
 start-up (852 s) and on the trim DAC (728 s, the model bench at three
-corners) ran last, nearly alone. Its 33 channel runs took 1180 to 1294 s
-each beside the crossings, and still 560 to 730 s each once the machine held
-only them, about eight at a time, against 389 s for one run alone. With
-every core busy a run takes about half as long again.
+corners) ran last, nearly alone. Of its 33 channel runs, the first eight
+took 1180 to 1294 s each beside the crossings, and the twenty that started
+after the leaf configurations had ended still took 560 to 730 s each, about
+eight at a time, against 389 s for one run alone. With every core busy a run
+takes about half as long again.
 
 In a 200 us window of the channel deck at tt, ngspice took 3002 time points
 and 7780 Newton iterations in 46 s, 70% of it loading the devices. The channel
