@@ -12,8 +12,9 @@ SAR_SOURCES := logic/tousca_sar.sv logic/tousca_sar_cosim.sv
 LEAVES := tousca_mirror_core tousca_ctrl_amp tousca_we_amp tousca_mirror tousca_buffer tousca_bias \
   tousca_trim_dac tousca_comparator
 LEAF_GDS := $(patsubst %,build/layout/%.gds,$(LEAVES))
+LEAF_MERGED := $(patsubst %,build/merged/%.spice,$(LEAVES))
 
-all: $(COSIM) build/stdcells.spice build/tousca_core.spice $(LEAF_GDS) \
+all: $(COSIM) build/stdcells.spice build/tousca_core.spice $(LEAF_GDS) $(LEAF_MERGED) \
   build/model/tousca_channel.osdi
 
 # xschem needs a config folder even in batch mode, and CI may run with an
@@ -59,6 +60,22 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	HOME=$(XSCHEM_HOME) PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
 	  < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
+
+# Each leaf is signed off on its extracted netlist with parallel fingers
+# merged, which simulates about three times faster. signoff's own extraction
+# names the nets as the schematic does, so the leaf's schematic and
+# configuration are prerequisites as well as its GDS.
+build/extracted/%.spice: build/layout/%.gds circuits/%.spice signoff/%.toml
+	mkdir -p build/extracted
+	HOME=$(XSCHEM_HOME) signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 \
+	  || { cat build/extracted/$*.log; exit 1; }
+	test -s $@
+
+.PRECIOUS: build/extracted/%.spice
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.tcl
+	mkdir -p build/merged
+	tclsh scripts/merge_fingers.tcl $< $@
 
 # The picture of the drawn leaves in doc/ is committed: remake it after a
 # layout change. KLayout's Python module lives in the EDA tools' own
@@ -127,4 +144,5 @@ sar-reset:
 	tclsh benches/sar_reset.tcl
 
 clean:
-	rm -rf build/logic build/model build/flow build/sar_bench build/sar_reset build/stdcells.spice build/tousca_core.spice build/layout
+	rm -rf build/logic build/model build/flow build/sar_bench build/sar_reset build/stdcells.spice build/tousca_core.spice build/layout \
+  build/extracted build/merged
