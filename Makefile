@@ -64,10 +64,13 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 # Each leaf is signed off on its extracted netlist with parallel fingers
 # merged, which simulates about three times faster. signoff's own extraction
 # names the nets as the schematic does, so the leaf's schematic and
-# configuration are prerequisites as well as its GDS.
+# configuration are prerequisites as well as its GDS. signoff refuses a
+# configuration whose extracted netlist is not there yet, so the extraction
+# runs on a copy of the leaf's configuration without that key.
 build/extracted/%.spice: build/layout/%.gds circuits/%.spice signoff/%.toml
 	mkdir -p build/extracted
-	HOME=$(XSCHEM_HOME) signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 \
+	grep -v '^extracted = ' signoff/$*.toml > build/extracted/$*.toml
+	HOME=$(XSCHEM_HOME) signoff extract build/extracted/$*.toml $* > build/extracted/$*.log 2>&1 \
 	  || { cat build/extracted/$*.log; exit 1; }
 	test -s $@
 
