@@ -1,129 +1,242 @@
 CI time with every leaf drawn
 =============================
 
-The specification's CI aims at 30 minutes. With every leaf drawn, ``.ci/run``
-on a clean clone of 0fb6470 took 5924 s (99 minutes), against 41 minutes for
-314b9b7, the first commit with every leaf drawn, whose channel configuration
-then ran beside nothing. This note records where the time goes and what was
-tried. The aim is not met and stays on the pending list as ci_time.
+The specification's CI aims at 30 minutes. Most of CI's work is ngspice
+loading MOS devices, and Magic extracts every drawn finger as its own device:
+the eight leaves hold 753 of them. Fingers with the same model, W, L, gate,
+bulk and drain-source pair (either way round) are one device electrically, so
+the leaves are now signed off on their extracted netlists with those fingers
+merged, 248 devices in all.
 
-Where the time goes
--------------------
+Merged netlists
+---------------
 
-One channel bench run at tt (no samples) takes 389 s of CPU on 0fb6470 and
-414 s on 314b9b7, so drawing the last leaves, not the bias filter or the new
-rows, set its cost; with only four leaves drawn it took about 90 s. The
-channel configuration runs it 33 times: the three corners, and ten mismatch
-samples at each corner for the rows on MP_PASS's peak and on the cell
-potential when FAST falls.
+``make`` runs ``signoff extract`` on each drawn leaf and passes the netlist to
+``scripts/merge_fingers.tcl``, which writes ``build/merged/CELL.spice``. Each
+group of parallel fingers becomes one instance with ``m=N`` and ``mult=N`` and
+the group's mean junction areas and perimeters, each finger's counted on the
+side its terminal lands on. Both are needed, because in the kit's models ``m``
+multiplies the current and ``mult`` scales the mismatch as
+1/sqrt(l w mult). Capacitors, resistors and the MIMs are kept as extracted.
+Every configuration that lists a leaf names that file in the cell's
+``extracted`` key, and signoff's own extraction still checks that it matches
+the schematic and holds Magic's capacitance.
 
-The table multiplies one run at tt by the number of runs that the CI run of
-7e90f22 made (same design as 0fb6470), so it is a rough estimate. Only the
-channel and the first three benches were timed with the machine otherwise
-idle, and it does not square with the 41 minutes of CI on 314b9b7, whose
-channel configuration must then have spent less than 389 s a channel run, so
-it shows shares rather than a total.
+.. list-table:: Devices before and after merging
+   :header-rows: 1
 
-.. list-table::
+   * - Leaf
+     - Fingers
+     - Merged
+   * - tousca_we_amp
+     - 274
+     - 49
+   * - tousca_trim_dac
+     - 181
+     - 39
+   * - tousca_mirror_core
+     - 66
+     - 10
+   * - tousca_ctrl_amp
+     - 65
+     - 24
+   * - tousca_comparator
+     - 48
+     - 45
+   * - tousca_mirror
+     - 43
+     - 32
+   * - tousca_bias
+     - 39
+     - 28
+   * - tousca_buffer
+     - 37
+     - 21
+
+The two netlists were simulated side by side with ``signoff sim`` at tt, every
+leaf extracted, on 9726c19. The machine also ran one or two other ngspice
+processes at the time, so the seconds are rough, but each pair ran together.
+
+.. list-table:: Channel bench at tt, no mismatch
+   :header-rows: 1
+
+   * - Figure
+     - Fingered
+     - Merged
+   * - trim code
+     - 29
+     - 29
+   * - offset after calibration
+     - 2.1073 nA
+     - 2.1073 nA
+   * - offset before calibration
+     - -5.1953 nA
+     - -5.1537 nA
+   * - gain error at 100 nA, 1 uA, 4 uA
+     - -0.2889, -0.2933, -0.3307%
+     - -0.2889, -0.2933, -0.3307%
+   * - calibration time
+     - 0.84146 ms
+     - 0.84143 ms
+   * - pass_peak
+     - 26.754 uA
+     - 26.754 uA
+   * - CPU
+     - 218 s
+     - 77 s
+
+Without mismatch the two are the same circuit, and the trim code and every
+figure that the rows judge came out the same. Only the pre-trim offset moved,
+by 0.04 nA, and the WE current's distance from final at the first trial
+(-0.554 against -0.598 nA).
+
+The potential bench with 30 mismatch samples at 1 uA (and its four nominal
+points) read 3 sigma about the mean of -2.07 to +2.06 mV fingered and -2.70
+to +2.38 mV merged, both far inside the 12 mV limit, in 247 against 98 s of
+CPU. The merged devices draw other random numbers than the separate fingers,
+so a mismatch figure moves, as expected.
+
+Operating points
+----------------
+
+Every operating point of the channel still goes through dynamic gmin
+stepping after the direct solution fails. The cause was looked for on copies
+of the potential deck at tt, and no design fault was found to mend:
+
+- The schematic fails the same way, so extraction is not the cause.
+- With ideal bias and ideal feedback, the bias, the mirror core, the trim DAC
+  and the comparator each converge directly, while the control amplifier, the
+  WE amplifier, the copy support and the buffer each fail alone. Their bias
+  nodes settle within a few iterations and their signal nodes jump by tens to
+  thousands of volts. Which small change lets one converge is erratic (the
+  buffer converges with VIN at 1.31 V and not at 1.30 V), which points at
+  Newton's steps through high-gain stages rather than a floating node, a
+  latch or a start-up state.
+- The gmin stepping itself is slow for two reasons found with fixed gshunt
+  levels. RE meets the solution only through the cell's 100 MOhm charge
+  transfer, so the shunts pull RE about 0.9 V low and the loops re-settle
+  near 7e-9 S. The sinks' gate filter in the bias carries no DC current, so
+  the shunts cut the bias current to 27 to 65% of its final value on the way.
+  Both are right as they are (RE draws no current, and the filter is the
+  supply band's mend), so neither was changed.
+
+On the fingered netlists the potential bench's operating point took 2575
+iterations at 650 kOhm and 2078 at open WE, 3 to 5 s of analysis at tt beside
+other work, and a loops run nine of those. It was not timed apart on the
+merged netlists, where a whole potential run averaged 2.9 s of CPU in the
+mismatch run above. The iteration count is the same, since the circuit is,
+and it did not change, because nothing was mended. A nodeset taken from a
+solution would cut it further, but benches share no results, so none is
+used.
+
+Faults
+------
+
+Each fault reruns its row at every corner. The cascode fault runs the copy
+bench, the bias start-up fault the start-up bench and the trim DAC fault the
+model bench, whose fitted bit weights it must move. These are already the
+shortest benches that judge those rows, and each now simulates the merged
+netlists. The fault builds remake the merged netlist of the leaf that they
+patch, so that the fault is simulated and not the clean leaf.
+
+Earlier attempts
+----------------
+
+Before the merge these were tried on copies at tt: KLU (13% faster, one full
+run ended without its figures), ``set xtrtol=7`` (16% faster, but it changed
+the last trim decision, so not taken), ``.option bypass=1`` (no gain), a
+channel deck cut at DONE (no gain, because the truncation error sets the
+step while the cell charges), and source stepping with fewer steps (a wrong
+operating point without an error, so not taken).
+
+The budget
+----------
+
+``.ci/run`` ran on a clean clone of dda0e87 with HOME unset and nothing
+else running on the machine's 8 cores. Its build and Tcl tests took about two
+minutes, then the channel's configuration ran beside the leaves'
+configurations, which ran one after another, as ``.ci/run`` starts them.
+
+.. list-table:: Configurations, wall time
+   :header-rows: 1
+
+   * - Configuration
+     - Wall
+   * - tousca_bias
+     - 2.0 min
+   * - tousca_buffer
+     - 3.3 min
+   * - tousca_comparator
+     - 5.5 min
+   * - tousca_ctrl_amp
+     - 0.5 min
+   * - tousca_mirror
+     - 0.5 min
+   * - tousca_mirror_core
+     - 0.8 min
+   * - tousca_trim_dac
+     - 1.0 min
+   * - tousca_we_amp
+     - 2.2 min
+   * - tousca, rows
+     - 17.3 min (1038 s)
+   * - tousca, faults
+     - 3.6 min (218 s)
+
+The channel's benches in that run are below. Each run is one ngspice process
+on one thread, and its seconds are wall time from its deck to the end of its
+log while up to sixteen processes shared the eight cores, so they are an
+upper bound on its CPU time. The command benches (model, sar_bench,
+sar_reset, flow) keep no run folder and are not in the table. A later part
+adds its rows here.
+
+.. list-table:: Channel benches in the rows of that run
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU a run
-     - CPU in all
+     - Seconds a run
+     - Seconds in all
    * - channel
      - 33
-     - 389 s
-     - 12,800 s
+     - 155
+     - 5124
    * - potential
      - 102
-     - 23 s
-     - 2,300 s
-   * - copy
-     - 23
-     - 85 s
-     - 2,000 s
+     - 4.9
+     - 495
    * - loops
      - 12
-     - 120 s
-     - 1,400 s
-   * - standby
-     - 33
-     - 40 s
-     - 1,300 s
+     - 43
+     - 519
    * - channel_ramp
      - 3
-     - 317 s
-     - 950 s
-   * - startup, model, psr, supply, noise, flow
-     - 20
-     -
-     - about 2,000 s
-   * - faults
-     - 15
-     -
-     - about 1,300 s
-   * - leaf configurations
-     -
-     -
-     - about 7,000 s
+     - 145
+     - 436
+   * - copy
+     - 23
+     - 12
+     - 278
+   * - startup
+     - 6
+     - 44
+     - 266
+   * - standby
+     - 33
+     - 3.2
+     - 105
+   * - psr, noise, supply
+     - 7
+     - 8.3
+     - 58
 
-On that estimate the channel bench is about 40% of CI's work, and it alone
-would fill most of the 30 minutes on 8 cores.
-
-The CI run of 43dfbad (``.ci/run`` on a clean clone, 6244 s in all, its
-first 35 minutes beside ``make crossings``) shows the same picture. The leaf
-configurations ended after 46 minutes. The channel configuration spent
-5320 s in its rows and 854 s in its faults, where the faults on the bias's
-start-up (852 s) and on the trim DAC (728 s, the model bench at three
-corners) ran last, nearly alone. Of its 33 channel runs, the first eight
-took 1180 to 1294 s each beside the crossings, and the twenty that started
-after the leaf configurations had ended still took 560 to 730 s each, about
-eight at a time, against 389 s for one run alone. With every core busy a run
-takes about half as long again.
-
-In a 200 us window of the channel deck at tt, ngspice took 3002 time points
-and 7780 Newton iterations in 46 s, 70% of it loading the devices. The channel
-holds 763 MOS devices, 274 of them in the WE amplifier and 181 in the trim
-DAC, because every drawn finger is extracted as its own device.
-
-What was tried
---------------
-
-Each of these ran on a scratch copy of a signoff run folder, at tt.
-
-- KLU in place of Sparse: 45 s against 52 s for the 200 us window. A full
-  channel run with KLU ended without printing its figures, which was not
-  followed up.
-- ``set xtrtol=7``, which undoes the trtol of 1 that ngspice forces when XSPICE
-  devices are present: 326 s against 389 s for the whole run, but the last
-  trim decision changed (code 30 against 29, offset -0.36 nA against
-  2.11 nA). The comparator's decisions already depend on the step limit, so
-  this was not taken.
-- ``.option bypass=1``: more iterations (8802 against 7780), no gain.
-- Merging the parallel fingers of equal terminals in the extracted netlist of
-  the WE amplifier (a timing experiment only, not a circuit): 30.4 s against
-  46 s for the window, and 22.4 s with the trim DAC's too. The drawing can't
-  simply use wider fingers, because the tail's 57 units of 0.5 um and the
-  fold sources' 34 units of 4 um are ratioed to single units in the bias, and
-  a wider finger falls in another model bin.
-- A deck that runs the channel only until DONE at a 250 ns step limit, for the
-  rows on the charging phase: it still took 11,659 time points, because the
-  truncation error, not the limit, sets the step while the cell charges. With
-  the tt samples moving to it too, it saved almost nothing, so it was dropped.
-- Each operating point of the potential and loops benches goes through
-  dynamic gmin stepping: 12 s for the potential bench's one operating point,
-  and nine operating points of about 8.5 s in each loops run, against about
-  1 s for each AC sweep. A nodeset of every node, taken from the solution,
-  brought the operating point to 0.6 s, but nodesets on the named nets of the
-  top or of any one block did not help, and neither did gminfactor, itl1 or
-  noopiter. Source stepping alone took 4.2 s but, with fewer steps, failed and
-  printed a wrong operating point without an error, so it was not taken.
-
-What would meet it
-------------------
-
-Thirty minutes needs the channel run below about 150 s and the rest of CI
-halved. The largest lever found is the device count of the WE amplifier and
-the trim DAC, which needs their ratioed units redrawn around wider fingers
-with the bias units to match, and their rows run again.
+The whole run took 21 min 46 s of wall time and 142.6 min of CPU (user, from
+``time``) and ended 5 passed, 0 failed, with every configuration at SIGNOFF
+PASS. The stretch row on the copy gain's mismatch read -2.94% at tt, inside
+its 3%, where the fingered netlists' draws read -3.11%. Before the merge the same run took 35 min 20 s
+of wall time and 246 min of CPU on c3254c8, on 8 idle cores. The channel
+bench is still the largest share, and its 33 runs alone fill about 11
+minutes of the 8 cores. The wall time is within the 30 minutes, but the CPU
+time is not yet half of the 246 minutes, which would be 123, so ci_time stays
+on the pending list. The next lever is the channel bench's 30 mismatch runs,
+which cost as much as the rest of the configuration together.

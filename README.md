@@ -150,7 +150,7 @@ bash .ci/run
 
 `make` builds the search logic for d_cosim, compiles the channel model with
 OpenVAF, netlists the xschem drawing of the channel, writes each drawn leaf's
-GDS from its Magic script and copies the two standard cells the benches use
+GDS from its Magic script with its extracted netlist, parallel fingers merged, and copies the two standard cells the benches use
 out of the PDK. The second command is the whole
 CI run: tools, build, the tcltest suite and
 `signoff run` on each configuration in `signoff/`, then the pending list. It
@@ -234,6 +234,14 @@ every channel bench, with its mismatch samples, simulates them extracted.
 | tousca_mirror | 237.9 x 60.0 | 14273 | PMOS and NMOS rows in their own rings on a channel of metal3 tracks, the pair, fold sources and mirror load each ABBA with dummies, the keep-alive row xmn_ik, xmn_k and xmn_boost at l = 16 with dummies | support_copy_gain (copy bench) |
 | tousca_bias | 190.7 x 95.0 | 18117 | xn1 in the middle of xn2's eight fingers with dummies, the PMOS mirror ABBA with dummies and the start-up devices beside it, the three resistor segments side by side, and the eight segments of the sinks' gate filter as a meander beside them | bias_drawn_final_current (start-up bench) |
 
+Magic extracts every drawn finger as its own device, 753 MOS devices in the
+eight leaves. `make` takes signoff's extraction of each leaf and merges its
+parallel fingers (same model, W, L, gate, bulk and drain-source pair) into one
+instance with m=N and mult=N (`scripts/merge_fingers.tcl`, 248 devices left),
+and every configuration signs off on those netlists through the cell key
+`extracted`. The channel bench at tt then takes 77 s of CPU against 218 s with
+the same trim code and figures (design note CI time with every leaf drawn).
+
 The mirror core was drawn before the floor plan fixed the port sides. Its
 VDD and VSS come in on metal4 at the middle lines of their arrays, so that
 MP_PASS and MP_COPY see the same source resistance (about 4.4 Ohm each by a
@@ -259,7 +267,7 @@ The picture is drawn from the built GDS by `make doc/drawn_leaves.png`
 | flow/ | the stock OpenROAD flow's configuration and constraints for the search logic |
 | benches/ | one ngspice deck per bench, the Tcl command benches (model, sar_bench, sar_reset, flow), the cell model, the crossing corners and the record decks |
 | signoff/ | `tousca.toml` for the channel, a configuration for each drawn leaf (`tousca_mirror_core.toml`, `tousca_ctrl_amp.toml`, `tousca_we_amp.toml`, `tousca_mirror.toml`, `tousca_buffer.toml`, `tousca_bias.toml`, `tousca_trim_dac.toml`, `tousca_comparator.toml`), the copied limits and `pending` |
-| scripts/ | Tcl that reads logs and reports (model fit, search logic, reset test, flow, records), the record and curve scripts, the standard-cell extraction and the layout picture script |
+| scripts/ | Tcl that reads logs and reports (model fit, search logic, reset test, flow, records), the record and curve scripts, the standard-cell extraction, the merging of the leaves' parallel fingers and the layout picture script |
 | tests/ | a tcltest file per script, test inputs, and the planted faults: the cascode amplifier's inputs swapped, the bias start-up device's gate on the wrong net, trim DAC bit 3 drawn and netlisted a unit short, one MP_COPY finger drawn as MP_PASS, and the trim code left out of the search logic's reset |
 | doc/ | the datasheet with its curves, `design_review.rst`, the records, the crossing corners, the core's floor plan, the picture of the drawn leaves and short notes on design failures met on the way |
 
