@@ -240,7 +240,8 @@ parallel fingers (same model, W, L, gate, bulk and drain-source pair) into one
 instance with m=N and mult=N (`scripts/merge_fingers.tcl`, 248 devices left),
 and every configuration signs off on those netlists through the cell key
 `extracted`. The channel bench at tt then takes 77 s of CPU against 218 s with
-the same trim code and figures (design note CI time with every leaf drawn).
+the same trim code and figures (`signoff sim` at tt on 9726c19, every leaf
+extracted, in the design note CI time with every leaf drawn).
 
 The mirror core was drawn before the floor plan fixed the port sides. Its
 VDD and VSS come in on metal4 at the middle lines of their arrays, so that
